@@ -33,7 +33,7 @@ wrdata id.txt {-sign}*i(Vd)
 .endc
 .end
 """
-    data = kit.run(deck, ["id.txt"])["id.txt"]
+    data = kit.run(deck, {"id.txt": 2})["id.txt"]
     return sign * data[:, 0], data[:, 1]
 
 

@@ -1,25 +1,25 @@
 # ----------------------------------------------------------------------
-# kit.py  ngspice runs on the SG13G2 models
+# kit.py  corner headers for sizing runs
 # ----------------------------------------------------------------------
-import os
-import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models"
-OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import ngspice  # noqa: E402
+
+MODELS = ngspice.PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 # process, supply, temperature, passives
 CORNERS = {
-    "tt":      ("tt", 1.20,  27, "typ"),
-    "slow":    ("ss", 1.08, -40, "wcs"),
-    "fast":    ("ff", 1.32,  85, "bcs"),
-    "ss_hot":  ("ss", 1.08,  85, "wcs"),
-    "ff_hot_low": ("ff", 1.08, 85, "bcs"),
+    "tt":         ("tt", 1.20,  27, "typ"),
+    "slow":       ("ss", 1.08, -40, "wcs"),
+    "fast":       ("ff", 1.32,  85, "bcs"),
+    "ss_hot":     ("ss", 1.08,  85, "wcs"),
+    "ff_hot_low": ("ff", 1.08,  85, "bcs"),
 }
 
 
@@ -36,28 +36,14 @@ def header(corner):
     ])
 
 
-def spiceinit():
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in ("psp103", "r3_cmc"):
-        lines.append(f"osdi {OSDI}/{name}.osdi")
-    return "\n".join(lines) + "\n"
-
-
 def run(deck, outputs):
-    """Run a deck in a scratch folder and return each named wrdata file as an array."""
+    """Run a deck in a scratch folder and return each named wrdata file as an array.
+
+    outputs is a dict of file name to column count (scale included), or a
+    list of file names, which are returned as written, scales repeated.
+    """
     with tempfile.TemporaryDirectory(prefix="kit_") as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text(spiceinit())
-        (folder / "deck.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                capture_output=True, text=True, timeout=600)
-        log = result.stdout + result.stderr
-        if result.returncode != 0 or "error" in log.lower() and "no error" not in log.lower():
-            raise RuntimeError(f"ngspice failed:\n{log[-3000:]}")
-        data = {}
-        for name in outputs:
-            path = folder / name
-            if not path.is_file():
-                raise RuntimeError(f"ngspice wrote no {name}:\n{log[-3000:]}")
-            data[name] = np.loadtxt(path, ndmin=2)
-        return data
+        if isinstance(outputs, dict):
+            return ngspice.run(deck, folder, "deck", outputs)
+        ngspice.run(deck, folder, "deck", {})
+        return {name: np.loadtxt(Path(folder) / name, ndmin=2) for name in outputs}

@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# noise.py  input-referred noise of the trimmed filter
+# ----------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import bench, ngspice, noise  # noqa: E402
+from measure.wrdata import MeasurementError  # noqa: E402
+
+NOISE_BODY = """
+Iin      iinn     iinp     dc 0 ac 0.5
+.control
+noise v(adcp, adcn) Iin dec 40 1k 10meg
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+"""
+
+
+def main():
+    corner = bench.Corner()
+    code, _ = bench.search_code(
+        lambda code: bench.edge_at(corner, code, bench.TRIM_TEMP, bench.TRIM_VDD, f"trim{code:02d}"))
+
+    # ngspice refers the noise to a unit current in the floating source,
+    # which is half of i_d, so the density is doubled to refer it to i_d.
+    deck = corner.deck(f"input noise, code {code}", NOISE_BODY, corner.temp, corner.vdd, code)
+    table = ngspice.run(deck, corner.folder / "noise", "noise", {"noise.txt": 2})["noise.txt"]
+    density = 2.0 * table[:, 1]
+    bench.print_figure("in_na", 1e9 * noise.integrated_rms(table[:, 0], density, 10e3, 4.2e6))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasurementError as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,16 @@
+* power.sp  supply power after power-up, no signal
+.include ../spice/ladder_filter.spice
+.include fixture.spice
+
+Vdd      vdd      0        pwl(0 0 1u {vdd})
+Iin      iinn     iinp     dc 0
+
+.option method=gear reltol=1e-4
+.save i(vdd) v(vdd)
+.control
+tran 5n 10u 0 20n
+meas tran supply_a avg i(vdd) from=8u to=10u
+let p_mw = -1e3 * supply_a * v(vdd)[length(v(vdd)) - 1]
+print p_mw
+.endc
+.end

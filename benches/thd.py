@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# thd.py  distortion of an 8 uA peak tone at 500 kHz
+# ----------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import bench, ngspice, spectrum  # noqa: E402
+from measure.wrdata import MeasurementError  # noqa: E402
+
+TONE_HZ = 500e3
+PERIODS = 4
+
+# 4 uA on the floating source is 8 uA peak of differential current
+THD_BODY = """
+Iin      iinn     iinp     dc 0 sin(0 4u 500k)
+.save i(vsensep) i(vsensen)
+.control
+tran 2n 14u 0 4n
+let out = i(vsensep) - i(vsensen)
+wrdata tran.txt out
+.endc
+"""
+
+
+def main():
+    corner = bench.Corner()
+    code, _ = bench.search_code(
+        lambda code: bench.edge_at(corner, code, bench.TRIM_TEMP, bench.TRIM_VDD, f"trim{code:02d}"))
+    deck = corner.deck(f"distortion, code {code}", THD_BODY, corner.temp, corner.vdd, code)
+    table = ngspice.run(deck, corner.folder / "thd", "thd", {"tran.txt": 2})["tran.txt"]
+    bench.print_figure("thd_dbc", spectrum.thd_dbc(table[:, 0], table[:, 1], TONE_HZ, PERIODS))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasurementError as error:
+        print(f"thd bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

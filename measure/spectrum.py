@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------
+# spectrum.py  harmonic distortion of a sampled tone
+# ----------------------------------------------------------------------
+import numpy as np
+
+from measure.wrdata import MeasurementError
+
+
+def harmonic_amplitudes(time, signal, fundamental_hz, periods, harmonics=9, points_per_period=64):
+    """Amplitudes of the fundamental and its harmonics over the last whole periods.
+
+    The record is resampled on a uniform grid of exactly `periods` periods,
+    so no window is needed and every harmonic falls on a bin.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1 or len(time) < 16:
+        raise MeasurementError("time and signal must be equal 1-D arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("record holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise")
+    span = periods / fundamental_hz
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise MeasurementError(f"record of {time[-1] - time[0]:.3g} s is shorter than {periods} periods")
+    if points_per_period < 2 * harmonics + 2:
+        raise MeasurementError("too few points per period for the harmonics asked")
+
+    count = periods * points_per_period
+    grid = time[-1] - span + np.arange(count) * span / count
+    uniform = np.interp(grid, time, signal)
+    spectrum = np.fft.rfft(uniform) * 2.0 / count
+    bins = periods * np.arange(1, harmonics + 1)
+    return np.abs(spectrum[bins])
+
+
+def thd_dbc(time, signal, fundamental_hz, periods, harmonics=9):
+    amplitudes = harmonic_amplitudes(time, signal, fundamental_hz, periods, harmonics)
+    if amplitudes[0] <= 0:
+        raise MeasurementError("no fundamental in the record")
+    power = np.sum(amplitudes[1:] ** 2)
+    return float(10.0 * np.log10(max(power, 1e-300) / amplitudes[0] ** 2))

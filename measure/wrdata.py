@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------
+# wrdata.py  reader for ngspice wrdata tables
+# ----------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file as an array with the given number of columns.
+
+    wrdata repeats the scale before every vector, so a file of n vectors has
+    2n columns; only the first scale is kept.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: unparsed line {line!r}") from error
+        if len(values) != 2 * (columns - 1):
+            raise MeasurementError(f"{path}:{number}: {len(values)} fields, expected {2 * (columns - 1)}")
+        if any(values[2 * index] != values[0] for index in range(columns - 1)):
+            raise MeasurementError(f"{path}:{number}: the scale differs between vectors")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two rows")
+    table = np.array(rows)
+    result = np.column_stack([table[:, 0]] + [table[:, 2 * index + 1] for index in range(columns - 1)])
+    if not np.all(np.isfinite(result)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    return result

@@ -1,0 +1,89 @@
+# ----------------------------------------------------------------------
+# test_bench.py  trim search and corner handling of the benches
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from measure import bench, response
+from measure.wrdata import MeasurementError
+
+
+def counted(edges):
+    calls = []
+
+    def edge_of(code):
+        calls.append(code)
+        return edges[code]
+    return edge_of, calls
+
+
+@pytest.mark.parametrize("start", [3.0e6, 3.3e6, 3.62e6, 3.9e6, 4.5e6])
+def test_search_finds_the_nearest_code_within_six_runs(start):
+    edges = start * 1.034 ** np.arange(16)
+    edge_of, calls = counted(edges)
+    code, found = bench.search_code(edge_of)
+    assert code == response.nearest_code(edges, bench.TARGET_EDGE_HZ)
+    assert len(calls) == len(set(calls)) <= 6
+    assert found[code] == edges[code]
+
+
+def test_search_on_uneven_steps():
+    edges = np.array([3.0, 3.2, 3.5, 3.9, 4.0, 4.35, 4.4, 4.6, 4.7, 4.8, 5.0, 5.1, 5.2, 5.3, 5.4, 5.5]) * 1e6
+    edge_of, _ = counted(edges)
+    assert bench.search_code(edge_of)[0] == 5
+    edges[4] = 4.15e6
+    edge_of, _ = counted(edges)
+    assert bench.search_code(edge_of)[0] == 4
+
+
+def test_search_refuses_a_falling_edge():
+    edges = 3.5e6 * 1.034 ** np.arange(16)
+    edge_of, _ = counted(edges[::-1])
+    with pytest.raises(MeasurementError):
+        bench.search_code(edge_of)
+
+
+HEADER = """* slow
+.lib /models/cornerMOSlv.lib mos_ss
+.temp -40
+.param vdd=1.08
+"""
+
+
+def corner_environment(tmp_path, header=HEADER):
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    return {
+        "SIGNOFF_CORNER": "slow", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+        "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path),
+        "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "-40",
+    }
+
+
+def test_trim_conditions_replace_the_corner(tmp_path):
+    corner = bench.Corner(corner_environment(tmp_path))
+    text = corner.models(27.0, 1.2)
+    assert ".temp 27" in text and ".param vdd=1.2" in text
+    assert "-40" not in text and "1.08" not in text
+    assert "mos_ss" in text
+
+
+def test_corner_without_environment_or_lines_fails(tmp_path):
+    environment = corner_environment(tmp_path)
+    del environment["SIGNOFF_HEADER"]
+    with pytest.raises(MeasurementError):
+        bench.Corner(environment)
+    corner = bench.Corner(corner_environment(tmp_path, "* no temperature\n.param vdd=1.08\n"))
+    with pytest.raises(MeasurementError):
+        corner.models(27.0, 1.2)
+    environment = corner_environment(tmp_path)
+    environment["SIGNOFF_VDD"] = "one volt"
+    with pytest.raises(MeasurementError):
+        bench.Corner(environment)
+
+
+def test_figure_must_be_finite(capsys):
+    bench.print_figure("edge_mhz", 4.2)
+    assert capsys.readouterr().out == "edge_mhz = 4.2\n"
+    with pytest.raises(MeasurementError):
+        bench.print_figure("edge_mhz", float("nan"))
