@@ -17,8 +17,9 @@ TARGET_EDGE_HZ = 4.2e6
 CODES = 16
 RESET_CODE = 8
 
-# nets of the filter core and the tuning voltage, as named in ladder_filter
-NODES = ["xdut.xcore.n1p", "xdut.xcore.n1n", "xdut.xcore.n2p",
+# nets of the filter core and the tuning voltage, as named in ladder_filter;
+# node 1 is the input net itself
+NODES = ["iinp", "iinn", "xdut.xcore.n2p",
          "xdut.xcore.n2n", "xdut.xcore.n3p", "xdut.xcore.n3n"]
 VTUNE = "xdut.vtune"
 

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------
-* integrator_c1.spice  node 1 integrator with source termination
+* integrator_c1.spice  node 1 integrator with the source termination
 * ----------------------------------------------------------------------
 
 .include gm_average.spice
@@ -9,19 +9,23 @@
 .subckt integrator_c1 VDD VSS N1P N1N N2P N2N VREF NBIAS PBIAS
 
 * transconductor T1
-XAVG  VDD  VSS  N1P  N1N  AVG1  NBIAS  PBIAS  gm_average
+XAVG  VDD  VSS  N1P  N1N  AVG1  NBIAS  PBIAS  VREF  gm_average
 
-* source termination Rs, trimmed to leave G on node 1 with the source's 1 uS
-XRS   VDD  VSS  N1P  N1N  AVG1  N1P  N1N  gm_output  wn=0.725u  wp=8.83u
+* termination Rs, straight
+* 0.884 unit, trimmed so that node 1 totals G with the source's 1 uS
+XRS   VDD  VSS  N1P  N1N  AVG1  N1P  N1N  gm_output  wn=0.884u  wp=8.83u
 
-* 0.75 G into node 2, wired across
-XT12  VDD  VSS  N1P  N1N  AVG1  N2N  N2P  gm_output  wn=0.615u  wp=7.5u
+* into node 2, wired across
+* 0.75 unit, node 2 scaled by 0.75
+XT12  VDD  VSS  N1P  N1N  AVG1  N2N  N2P  gm_output  wn=0.75u   wp=7.5u
 
 * common-mode loop
 XCM   VDD  VSS  N1P  N1N  VREF  NBIAS  PBIAS  cm_feedback
 
-* node 1 capacitors, 3.19 pF per side less parasitics
-XC1P  N1P  VSS  cap_cmim  w=44u  l=44u
-XC1N  N1N  VSS  cap_cmim  w=44u  l=44u
+* node 1 capacitors
+* 3.19 pF per side less 0.30 pF of source and device parasitics
+XC1P  N1P  VSS  cap_cmim  w=43.85u  l=43.85u
+* 3.19 pF per side less 0.30 pF of source and device parasitics
+XC1N  N1N  VSS  cap_cmim  w=43.85u  l=43.85u
 
 .ends integrator_c1

@@ -9,27 +9,35 @@
 .subckt integrator_c3 VDD VSS N3P N3N N2P N2N N1P N1N IOUTP IOUTN VREF NBIAS PBIAS
 
 * transconductor T3
-XAVG  VDD  VSS  N3P  N3N  AVG3  NBIAS  PBIAS  gm_average
+XAVG  VDD  VSS  N3P  N3N  AVG3  NBIAS  PBIAS  VREF  gm_average
 
-* -0.75 G into node 2, straight
-XT32  VDD  VSS  N3P  N3N  AVG3  N2P  N2N  gm_output  wn=0.615u  wp=7.5u
+* into node 2, straight
+* 0.75 unit, node 2 scaled by 0.75
+XT32  VDD  VSS  N3P  N3N  AVG3  N2P    N2N    gm_output  wn=0.75u   wp=7.5u
 
-* load termination RL, trimmed to leave G on node 3
-XRL   VDD  VSS  N3P  N3N  AVG3  N3P  N3N  gm_output  wn=0.735u  wp=8.95u
+* termination RL, straight
+* 0.896 unit, trimmed so that node 3 totals G
+XRL   VDD  VSS  N3P  N3N  AVG3  N3P    N3N    gm_output  wn=0.896u  wp=8.95u
 
-* 2 G into the ADC, wired across
-XOUTA VDD  VSS  N3P  N3N  AVG3  IOUTN  IOUTP  gm_output  wn=0.805u  wp=9.8u
-XOUTB VDD  VSS  N3P  N3N  AVG3  IOUTN  IOUTP  gm_output  wn=0.805u  wp=9.8u
+* output to the ADC, wired across
+* 0.992 unit, the drain at 0.6 V raises gm by 2 %, centred over the corners
+XOA   VDD  VSS  N3P  N3N  AVG3  IOUTN  IOUTP  gm_output  wn=0.992u  wp=9.9u
+* second output for 2 G
+XOB   VDD  VSS  N3P  N3N  AVG3  IOUTN  IOUTP  gm_output  wn=0.992u  wp=9.9u
 
 * common-mode loop
 XCM   VDD  VSS  N3P  N3N  VREF  NBIAS  PBIAS  cm_feedback
 
-* node 3 capacitors, 3.19 pF per side less parasitics
-XC3P  N3P  VSS  cap_cmim  w=45.7u  l=45.7u
-XC3N  N3N  VSS  cap_cmim  w=45.7u  l=45.7u
+* node 3 capacitors
+* 3.19 pF per side less 0.07 pF of device parasitics
+XC3P  N3P  VSS  cap_cmim  w=45.58u  l=45.58u
+* 3.19 pF per side less 0.07 pF of device parasitics
+XC3N  N3N  VSS  cap_cmim  w=45.58u  l=45.58u
 
-* C2, floating between nodes 1 and 3
-XC2P  N1P  N3P  cap_cmim  w=17.65u  l=17.65u
-XC2N  N1N  N3N  cap_cmim  w=17.65u  l=17.65u
+* C2 between nodes 1 and 3
+* 0.191 unit, 0.470 pF
+XCFP  N1P  N3P  cap_cmim  w=17.65u  l=17.65u
+* 0.191 unit, 0.470 pF
+XCFN  N1N  N3N  cap_cmim  w=17.65u  l=17.65u
 
 .ends integrator_c3

@@ -9,22 +9,45 @@
 .subckt integrator_l2 VDD VSS N2P N2N N1P N1N N3P N3N VREF NBIAS PBIAS
 
 * transconductor T2
-XAVG  VDD  VSS  N2P  N2N  AVG2  NBIAS  PBIAS  gm_average
+XAVG  VDD  VSS  N2P  N2N  AVG2  NBIAS  PBIAS  VREF  gm_average
 
-* -G/0.75 into node 1, straight
-XT21  VDD  VSS  N2P  N2N  AVG2  N1P  N1N  gm_output  wn=1.093u  wp=13.33u
+* into node 1, straight
+* 1.333 G, node 2 scaled by 0.75, width trimmed, gm grows faster than W
+XT21  VDD  VSS  N2P  N2N  AVG2  N1P  N1N  gm_output  wn=1.31u   wp=13.33u
 
-* +G/0.75 into node 3, wired across
-XT23  VDD  VSS  N2P  N2N  AVG2  N3N  N3P  gm_output  wn=1.093u  wp=13.33u
+* into node 3, wired across
+* 1.333 G, node 2 scaled by 0.75, width trimmed, gm grows faster than W
+XT23  VDD  VSS  N2P  N2N  AVG2  N3N  N3P  gm_output  wn=1.31u   wp=13.33u
 
 * loss cancellation, wired across onto node 2
-XLC   VDD  VSS  N2P  N2N  AVG2  N2N  N2P  gm_output  wn=0.3u  lenn=7.6u  wp=0.65u
+* Five 1 um segments in series make a 0.07 unit copy, which would otherwise
+* be narrower than the minimum width. Short segments keep the threshold of
+* the pair copies, so the cancelled conductance tracks G over the corners.
+* 0.35u/5u in 1 um segments, cancels the output conductance on node 2
+XLP1  N2N  N2P   LP1  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+XLP2  LP1  N2P   LP2  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+XLP3  LP2  N2P   LP3  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+XLP4  LP3  N2P   LP4  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+XLP5  LP4  N2P   VSS  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+* 0.35u/5u in 1 um segments, other side
+XLN1  N2P  N2N   LN1  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+XLN2  LN1  N2N   LN2  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+XLN3  LN2  N2N   LN3  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+XLN4  LN3  N2N   LN4  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+XLN5  LN4  N2N   VSS  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+* 0.07 of a unit average source
+XLSP  N2N  AVG2  VDD  VDD  sg13_lv_pmos  w=0.7u  l=2u  ng=1  as=0.238p  ad=0.238p  ps=2.08u  pd=2.08u
+* 0.07 of a unit average source
+XLSN  N2P  AVG2  VDD  VDD  sg13_lv_pmos  w=0.7u  l=2u  ng=1  as=0.238p  ad=0.238p  ps=2.08u  pd=2.08u
 
 * common-mode loop
 XCM   VDD  VSS  N2P  N2N  VREF  NBIAS  PBIAS  cm_feedback
 
-* node 2 capacitors, 2.38 pF per side less parasitics
-XC2P  N2P  VSS  cap_cmim  w=39.2u  l=39.2u
-XC2N  N2N  VSS  cap_cmim  w=39.2u  l=39.2u
+* node 2 capacitors
+* The node is scaled by its inputs alone, so it keeps the full 0.965 unit.
+* 2.38 pF per side less 0.07 pF of device parasitics
+XC2P  N2P  VSS  cap_cmim  w=39.14u  l=39.14u
+* 2.38 pF per side less 0.07 pF of device parasitics
+XC2N  N2N  VSS  cap_cmim  w=39.14u  l=39.14u
 
 .ends integrator_l2

@@ -1,0 +1,132 @@
+======================
+Design review
+======================
+
+The plan was read against the specification before any design work, and
+each failing case found is kept below with its severity, the fix or the
+reason for none, and the bench and figure or run that covers it. Cases
+DR-1 to DR-15 come from the first review. Cases R2-1 and R2-2 come from a
+second reading of the plan and were checked here by simulation.
+
+1 Serious cases
+===============
+
+The table below lists the cases that would break a binding row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - Node-2 loss: a node-2 Q of 30 alone gives 0.71 dB of ripple, and two
+       unit outputs and an injector give a Q of about 20.
+     - A fractional wired-across output of T2 onto node 2 cancels the loss,
+       built as five 1 um segments in series so that it tracks the pair
+       devices. The residual is -0.10 % to +0.76 % of G over five corners.
+     - ac.ripple_db at every corner
+   * - DR-2
+     - The source's common-mode current pulls node 1 below VTUNE through a
+       single-pole loop and shifts the G of T1.
+     - Each common-mode loop has a gain stage after the differential-
+       difference pair.
+     - ac.cm_error_mv, own row cm_offset (2 mV)
+   * - DR-3
+     - A tail under the differential-difference pair does not fit at ss,
+       -40 C, 1.08 V.
+     - The pair is tailless, four NMOS with grounded sources at the pair
+       devices' current density.
+     - cmfb.pm_deg and ac.cm_error_mv at the slow corner
+   * - DR-4
+     - A plain PMOS diode leaves the averaging pair's drain 60 mV short of
+       saturation at ss, 85 C, 1.08 V.
+     - The diode is level-shifted by a servo that holds the averaging
+       pair's drain at VREF. Pair devices were widened to 1 um so that VTUNE
+       stays at 0.59 V there.
+     - sizing/headroom.py; block runs at ss, 85 C, 1.08 V (design note 3)
+   * - DR-5
+     - A wired-across output leaves saturation when its gate-to-drain swing
+       exceeds Vt, which is 0.12 V at L = 1 um, ff, 85 C.
+     - G raised to 65 uS and node 2 scaled by 0.75. At the fast corner after
+       trim the computed swing still exceeds Vt less 50 mV by 9 mV, which is
+       open. The block simulation gives 59 mV of swing there.
+     - thd.thd_dbc at the fast corner
+   * - DR-6
+     - Short-channel trim switches sit in weak inversion at mid-rail taps
+       at ss, -40 C, 1.08 V and add a pole to the tuning loop.
+     - Taps are sensed through long-channel transmission gates that carry
+       no current.
+     - tuning.pm_deg at codes 0 and 15
+   * - DR-7
+     - If the clock stops between break and make, no tap is selected.
+     - The trim register keeps exactly one bit high at all times. The logic
+       is not built yet and stands in the pending list.
+     - logic bench (pending)
+   * - DR-8
+     - The drawn core would get no DRC or LVS in a configuration of kind
+       models.
+     - Each drawn integrator gets a configuration of kind analog. The
+       layout is not built yet and stands in the pending list.
+     - lvs of each drawn integrator (pending)
+   * - R2-1
+     - After a 100 us supply ramp the tuning amplifier can drive VTUNE to
+       the supply, where the ladder current source loses headroom and the
+       loop latches.
+     - TUNING_R2_1_FIX
+     - startup.vtune_v, own row tuning_startup (0.3 V to 0.8 V)
+   * - R2-2
+     - The ladder current source loses headroom at ss, 85 C, 1.08 V,
+       because the top of the string lies above the selected tap.
+     - TUNING_R2_2_FIX
+     - TUNING_R2_2_COVER
+
+2 Minor cases
+=============
+
+The table below lists the cases that cost margin or run time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-9
+     - A small replica has a 3 sigma offset larger than the spare trim
+       range.
+     - TUNING_DR9_FIX
+     - mismatch run of the edge (not yet run)
+   * - DR-10
+     - The plan ran the wrong crossings of process, supply and temperature.
+     - The crossings are fast and hot at 1.08 V, ss at 85 C and 1.08 V, and
+       each process against the other passive corner. The core ran at the
+       first two. A make target for all blocks is not built yet.
+     - block runs (design note 3)
+   * - DR-11
+     - The tuning loop rejects nothing at 1 MHz, so supply ripple reaches
+       VTUNE.
+     - VTUNE reaches the common-mode references through an RC low-pass.
+     - psrr.out_na, 30 mismatch samples
+   * - DR-12
+     - The source's 0.25 pF and 1 uS detune node 1.
+     - Both are absorbed into C1 and the Rs output.
+     - ac.edge_mhz and ac.ripple_db
+   * - DR-13
+     - An edge taken at the first 0.35 dB crossing jumps on a drooping
+       response, and ripple read to 4.2 MHz fails on a low edge.
+     - Edge, ripple and attenuation follow plan 4.5 in measure/response.py.
+     - tests/test_measure.py
+   * - DR-14
+     - The budgets used a fixed G and an assumed threshold.
+     - Budgets are recomputed with the trimmed G and extracted thresholds.
+     - sizing/headroom.py, design note 1 to 3
+   * - DR-15
+     - A 50 MHz clock through the 40 us function run costs hours.
+     - The trim lines are static in the function bench, which stands for a
+       clock stopped after reset.
+     - function.gain_db run time

@@ -1,0 +1,73 @@
+======================
+Design failures
+======================
+
+Each note gives what failed, its cause and the fix now in the design. All
+were met on the schematic, in block simulations at the corner named.
+
+1 Filter core
+=============
+
+1.1 Node-2 capacitor scaled with its inputs
+-------------------------------------------
+
+Scaling the node-2 capacitor by 0.75 together with its inputs left L2 at
+0.75 of its value, and the edge moved to 5.07 MHz with the zero at 11.5 MHz
+(typical). The node voltage is set by the input conductances over the
+capacitance, so only the inputs (0.75) and the outputs (1/0.75) are scaled.
+The capacitor keeps the full 0.965 units (2.38 pF per side).
+
+1.2 Pair width too small for ss, 85 C, 1.08 V
+---------------------------------------------
+
+With 0.82 um pair devices the node common mode needed 0.69 V at ss, 85 C and
+1.08 V, which pushed the PMOS average sources out of saturation. The DC gain
+fell by 0.8 dB and the edge could not be trimmed up. The kit's pinch-off
+lies above the sqrt(Id) threshold, so the square-law estimate was low. The
+pair devices are now 1 um by 1 um, for a VTUNE of 0.47 V at typical and
+0.59 V at ss, 85 C, 1.08 V.
+
+1.3 Fixed level shift in the averaging diode
+--------------------------------------------
+
+A fixed 0.15 V shift left the averaging pair's drain 0.35 to 0.55 V above
+VTUNE. With a gds of 2.3 uS at L = 1 um that put 0.8 to 1.4 uA of
+common-mode error on every output, more than the common-mode injectors could
+absorb. The level shift is now a servo that holds that drain at VREF.
+
+1.4 Servo tail in triode
+------------------------
+
+The first servo pair (4 um) left its tail source in triode, which unbalanced
+the current returned to the diode. The pair is now 40 um in weak inversion.
+Its tail is at the edge of saturation at the slow corner, with a node
+common-mode error below 0.3 mV.
+
+1.5 Wide single fingers
+-----------------------
+
+A single 40 um finger carries a current density far from that of a 1 um
+device in this kit (NMOS 12.2 against 6.6 uA/um at equal bias). Wide devices
+are drawn as 4 um fingers.
+
+1.6 Long cancellation device
+----------------------------
+
+A single long-channel device for the node-2 cancellation has a threshold
+unlike the 1 um pair devices, so the cancelled fraction drifted over corners
+and the residual node-2 conductance spread from -1.3 % to +1.2 % of G. The
+device is five 1 um segments in series, and the residual is -0.10 % to
++0.76 %.
+
+1.7 Output conductance at L = 1 um
+----------------------------------
+
+The NMOS gds at L = 1 um is 3.5 % of G for every unit output, so the
+terminations would carry too much conductance. Rs and RL are trimmed to 0.884
+and 0.896 units.
+
+1.8 Subcircuit parameter named ln
+---------------------------------
+
+A subcircuit parameter named ``ln`` collides with the ngspice function
+``ln()``. The length parameters are named ``lenn`` and ``lenp``.
