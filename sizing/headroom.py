@@ -51,9 +51,9 @@ def vdsat(inversion, temp):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--width", type=float, default=0.82, help="pair width, um")
+    parser.add_argument("--width", type=float, default=1.0, help="pair width, um")
     parser.add_argument("--length", type=float, default=1.0, help="pair length, um")
-    parser.add_argument("--pmos-ratio", type=float, default=4.0,
+    parser.add_argument("--pmos-ratio", type=float, default=5.0,
                         help="W/L of the PMOS average source per pair device")
     arguments = parser.parse_args()
 
