@@ -6,59 +6,60 @@ Vdd      vdd      0        {vdd}
 Iin      iinn     iinp     dc 0
 
 * ----------------------------------------------------------------------
-* Common-mode test currents
+* Test currents
 * ----------------------------------------------------------------------
-* AC only, so the operating point is that of the filter alone
-Itp1     0        iinp                     dc 0 ac 1
-Itn1     0        iinn                     dc 0 ac 1
-Itp2     0        xdut.xcore.n2p           dc 0 ac 0
-Itn2     0        xdut.xcore.n2n           dc 0 ac 0
-Itp3     0        xdut.xcore.n3p           dc 0 ac 0
-Itn3     0        xdut.xcore.n3n           dc 0 ac 0
-
-* ----------------------------------------------------------------------
-* Loop breakers
-* ----------------------------------------------------------------------
-* Each gain node of a loop gets a capacitor to VSS. At 1 aF it is absent,
-* at 1 F it holds the node at AC ground and opens that loop alone. Both
-* values leave the DC point unchanged.
-Ck1      xdut.xcore.xi1.xcm.gain   0       1e-18
-Ck2      xdut.xcore.xi2.xcm.gain   0       1e-18
-Ck3      xdut.xcore.xi3.xcm.gain   0       1e-18
+* All are AC only and the circuit itself is never altered, so every
+* analysis starts from the same operating point. Opening a loop with a
+* large capacitor gives the same return ratio in theory, but it changes
+* the operating-point search, which then settles elsewhere at the slow
+* corner.
+Itp1     0        iinp                      dc 0 ac 1
+Itn1     0        iinn                      dc 0 ac 1
+Itg1     0        xdut.xcore.xi1.xcm.gain   dc 0 ac 0
+Itp2     0        xdut.xcore.n2p            dc 0 ac 0
+Itn2     0        xdut.xcore.n2n            dc 0 ac 0
+Itg2     0        xdut.xcore.xi2.xcm.gain   dc 0 ac 0
+Itp3     0        xdut.xcore.n3p            dc 0 ac 0
+Itn3     0        xdut.xcore.n3n            dc 0 ac 0
+Itg3     0        xdut.xcore.xi3.xcm.gain   dc 0 ac 0
 
 .save v(iinp) v(iinn) v(xdut.xcore.n2p) v(xdut.xcore.n2n) v(xdut.xcore.n3p) v(xdut.xcore.n3n)
++ v(xdut.xcore.xi1.xcm.gain) v(xdut.xcore.xi2.xcm.gain) v(xdut.xcore.xi3.xcm.gain)
 
 .control
-* node 1, loop closed and loop open
+* node 1: common-mode current into the node pair, then into the gain node
 ac dec 20 10k 100meg
-alter ck1 = 1
-ac dec 20 10k 100meg
-alter ck1 = 1e-18
 alter @itp1[acmag] = 0
 alter @itn1[acmag] = 0
+alter @itg1[acmag] = 1
+ac dec 20 10k 100meg
+alter @itg1[acmag] = 0
 
 * node 2
 alter @itp2[acmag] = 1
 alter @itn2[acmag] = 1
 ac dec 20 10k 100meg
-alter ck2 = 1
-ac dec 20 10k 100meg
-alter ck2 = 1e-18
 alter @itp2[acmag] = 0
 alter @itn2[acmag] = 0
+alter @itg2[acmag] = 1
+ac dec 20 10k 100meg
+alter @itg2[acmag] = 0
 
 * node 3
 alter @itp3[acmag] = 1
 alter @itn3[acmag] = 1
 ac dec 20 10k 100meg
-alter ck3 = 1
+alter @itp3[acmag] = 0
+alter @itn3[acmag] = 0
+alter @itg3[acmag] = 1
 ac dec 20 10k 100meg
 
-* Blackman's formula gives the return ratio of each gain node from the
-* common-mode impedance with the loop closed and with it opened there.
-let ret1 = (ac2.v(iinp) + ac2.v(iinn)) / (ac1.v(iinp) + ac1.v(iinn)) - 1
-let ret2 = (ac4.v(xdut.xcore.n2p) + ac4.v(xdut.xcore.n2n)) / (ac3.v(xdut.xcore.n2p) + ac3.v(xdut.xcore.n2n)) - 1
-let ret3 = (ac6.v(xdut.xcore.n3p) + ac6.v(xdut.xcore.n3n)) / (ac5.v(xdut.xcore.n3p) + ac5.v(xdut.xcore.n3n)) - 1
+* The node common mode and the gain node form a two-port. The return
+* ratio of the loop through both is -z12 z21 / (z11 z22), which is what
+* opening the loop at either port and comparing impedances would give.
+let ret1 = -(ac2.v(iinp) + ac2.v(iinn)) * ac1.v(xdut.xcore.xi1.xcm.gain) / ((ac1.v(iinp) + ac1.v(iinn)) * ac2.v(xdut.xcore.xi1.xcm.gain))
+let ret2 = -(ac4.v(xdut.xcore.n2p) + ac4.v(xdut.xcore.n2n)) * ac3.v(xdut.xcore.xi2.xcm.gain) / ((ac3.v(xdut.xcore.n2p) + ac3.v(xdut.xcore.n2n)) * ac4.v(xdut.xcore.xi2.xcm.gain))
+let ret3 = -(ac6.v(xdut.xcore.n3p) + ac6.v(xdut.xcore.n3n)) * ac5.v(xdut.xcore.xi3.xcm.gain) / ((ac5.v(xdut.xcore.n3p) + ac5.v(xdut.xcore.n3n)) * ac6.v(xdut.xcore.xi3.xcm.gain))
 
 * unity crossing of each return ratio, interpolated in log magnitude
 foreach loop 1 2 3

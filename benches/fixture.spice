@@ -12,6 +12,12 @@ Xdut     vdd 0 iinp iinn ioutp ioutn
 +        sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 +        ladder_filter
 
+* The loop's DC solution needs a start near its operating point, or some
+* mismatch samples fall back to a transient operating point.
+.nodeset v(xdut.vtune)=0.47 v(xdut.xtune.centre)=0.47 v(xdut.xtune.bottom)=0.37
++        v(xdut.xtune.dp)=0.48 v(xdut.xtune.dn)=0.48
++        v(xdut.xtune.xreplica.load)=0.5 v(xdut.xtune.xamplifier.first)=0.58
+
 * ----------------------------------------------------------------------
 * Source, 1 MOhm and 0.25 pF per side
 * ----------------------------------------------------------------------

@@ -75,13 +75,21 @@ The table below lists the cases that would break a binding row.
      - After a 100 us supply ramp the tuning amplifier can drive VTUNE to
        the supply, where the ladder current source loses headroom and the
        loop latches.
-     - TUNING_R2_1_FIX
+     - A detector on the replica drains pulls the amplifier back when the
+       drains collapse, and a second one pulls it up when the replica is
+       still off. VTUNE settles at 0.471 V (tt), 0.492 V (slow), 0.479 V
+       (fast) and 0.544 V (ss, 85 C, 1.08 V) after both ramps in block
+       runs.
      - startup.vtune_v, own row tuning_startup (0.3 V to 0.8 V)
    * - R2-2
      - The ladder current source loses headroom at ss, 85 C, 1.08 V,
        because the top of the string lies above the selected tap.
-     - TUNING_R2_2_FIX
-     - TUNING_R2_2_COVER
+     - The string is budgeted from its outermost tap. It carries 10 uA and
+       drops 0.218 V in all at ss, 85 C, 1.08 V, wcs resistors and code 15,
+       which leaves the source 0.105 V above saturation. The replica input
+       is 152 mV instead of 200 mV.
+     - block run at ss, 85 C, 1.08 V (design note 3); the crossing target
+       is not built yet
 
 2 Minor cases
 =============
@@ -99,7 +107,10 @@ The table below lists the cases that cost margin or run time.
    * - DR-9
      - A small replica has a 3 sigma offset larger than the spare trim
        range.
-     - TUNING_DR9_FIX
+     - The replica has eight pair copies on each side. A 36-sample
+       mismatch run of the loop gives 1.41 % sigma of G, or 4.2 % at
+       3 sigma, against the 2.5 % goal. Reaching it needs about 23 copies
+       and 250 uA more, so the goal is open.
      - mismatch run of the edge (not yet run)
    * - DR-10
      - The plan ran the wrong crossings of process, supply and temperature.

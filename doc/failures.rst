@@ -71,3 +71,75 @@ and 0.896 units.
 
 A subcircuit parameter named ``ln`` collides with the ngspice function
 ``ln()``. The length parameters are named ``lenn`` and ``lenp``.
+
+2 Tuning loop
+=============
+
+2.1 Operating point with VTUNE near the supply
+----------------------------------------------
+
+The DC solution of the loop could settle with VTUNE near 1 V and the
+replica drains at 0.2 to 0.3 V. The replica then outran its loads, so its
+difference current looked too small and the amplifier kept VTUNE high. A
+detector on the replica drains now asserts LOWER when they fall into
+triode, which pulls the amplifier's first stage back.
+
+2.2 Stuck low at start-up
+-------------------------
+
+With the replica still off, the reference current lifted the positive drain
+to VDD and the amplifier's input tail rose with it, so its first stage
+could not fall (ff, and a 1 us ramp at typical). A second detector asserts
+RAISE when that drain sits a threshold above the string centre.
+
+2.3 Oscillation from the detector pulls
+---------------------------------------
+
+With the real bias generator, strong detector pulls kicked VTUNE past its
+target and set the other detector, for a rail-to-rail oscillation near
+3 MHz. The pull devices are weak (0.3 um by 4 um), and neither detector is
+asserted in regulation.
+
+2.4 Drain servo range
+---------------------
+
+The servo that holds the replica's negative drain at the string centre
+could not pull its load gates low enough at high codes, leaving the drains
+20 mV under the centre. A source follower now drives the load gates.
+
+2.5 PMOS mirrors at 1.08 V
+--------------------------
+
+Long, narrow PMOS mirrors matched for Vsg starved the servo and the
+amplifier at ss, 85 C, 1.08 V. They are 2 um by 2 um and 1 um by 4 um.
+
+2.6 Amplifier input range
+-------------------------
+
+A strong-inversion input pair starved its tail at ff and left a 29 mV
+error. The input pair is 10 um by 4 um in weak inversion, and the first
+stage's load keeps its output above the tail.
+
+2.7 Zero in the loop gain
+-------------------------
+
+Comparing the positive replica drain with the string centre let the drains'
+common-mode motion above the servo's bandwidth flatten the loop gain near
+1 MHz. The amplifier compares the two replica drains.
+
+2.8 Headroom clamp at its trip point
+------------------------------------
+
+A first clamp compared the current of the second stage with a quarter of
+the ladder current, and a half-collapsed ladder source settled right at the
+trip point. It was replaced by the drain detector of 2.1.
+
+2.9 Trim steps
+--------------
+
+The step from code 0 to 1 was 3.55 %, because the replica departs from
+square law at a large input. The tap lengths were calibrated by simulation
+at typical. The filter's edge then still stepped by up to 3.53 % at the
+fast corner, as the core's small-signal G and the replica's large-signal G
+do not track exactly. Every step segment was shortened by 3 %, for steps of
+3.21 % to 3.47 % over the three corners (ac bench, schematic).
