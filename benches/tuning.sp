@@ -4,45 +4,9 @@
 * ----------------------------------------------------------------------
 
 .include ../spice/ladder_filter.spice
-
-* ----------------------------------------------------------------------
-* Supply and trim
-* ----------------------------------------------------------------------
+.include fixture.spice
+.param code = 0
 Vdd   vdd   0  {vdd}
-VS0   sel0   0  dc {vdd}
-VS1   sel1   0  dc 0
-VS2   sel2   0  dc 0
-VS3   sel3   0  dc 0
-VS4   sel4   0  dc 0
-VS5   sel5   0  dc 0
-VS6   sel6   0  dc 0
-VS7   sel7   0  dc 0
-VS8   sel8   0  dc 0
-VS9   sel9   0  dc 0
-VS10  sel10  0  dc 0
-VS11  sel11  0  dc 0
-VS12  sel12  0  dc 0
-VS13  sel13  0  dc 0
-VS14  sel14  0  dc 0
-VS15  sel15  0  dc 0
-
-XDUT  vdd 0 iinp iinn ioutp ioutn
-+     sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+     sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+     ladder_filter
-
-* ----------------------------------------------------------------------
-* Source and ADC models
-* ----------------------------------------------------------------------
-Rsp   iinp   0     1meg
-Csp   iinp   0     0.25p
-Rsn   iinn   0     1meg
-Csn   iinn   0     0.25p
-Vadc  adc    0     0.6
-Rlp   ioutp  adc   2k
-Clp   ioutp  adc   1p
-Rln   ioutn  adc   2k
-Cln   ioutn  adc   1p
 
 * ----------------------------------------------------------------------
 * Loop probes
@@ -60,7 +24,6 @@ Vra   ra 0 dc 0 ac 1
 Vrb   rb 0 dc 0
 
 .control
-let vsup = 0
 let code = 0
 repeat 2
 
@@ -68,7 +31,6 @@ repeat 2
   * Two injections at one code
   * --------------------------------------------------------------------
   op
-  let vsup = v(vdd)
   alter Ia acmag = 1
   alter Ib acmag = 0
   ac dec 40 1k 100meg
@@ -113,8 +75,8 @@ repeat 2
   * --------------------------------------------------------------------
   * Code 15 next
   * --------------------------------------------------------------------
-  alter VS0 dc = 0
-  alter VS15 dc = $&vsup
+  alterparam code = 15
+  reset
   let code = 15
 end
 .endc

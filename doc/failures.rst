@@ -143,3 +143,84 @@ at typical. The filter's edge then still stepped by up to 3.53 % at the
 fast corner, as the core's small-signal G and the replica's large-signal G
 do not track exactly. Every step segment was shortened by 3 %, for steps of
 3.21 % to 3.47 % over the three corners (ac bench, schematic).
+
+3 Common-mode loops and bias
+============================
+
+3.1 Wide PMOS fingers
+---------------------
+
+PMOS single fingers above about 16 um lose current density (half of it at
+32 um), so an 8 to 1 mirror came out 3.4 to 1. Wide PMOS devices are drawn
+as 4 um fingers.
+
+3.2 Gain stage output conductance
+---------------------------------
+
+NMOS output conductance barely falls with length in this kit (0.5 uS at
+2.5 uA even at 8 um), so the gain stage reached a gain of about 34 and the
+loop only 0.5 mS. The NMOS mirror is cascoded and both PMOS copies carry
+cascodes, for a DC loop transconductance of 5 to 6 mS.
+
+3.3 Offset between the mirror halves
+------------------------------------
+
+The NMOS mirror node is referenced to ground and the PMOS copies to the
+supply, which left up to 6 mV of node offset. Both PMOS copies are now
+cascoded from one gate voltage.
+
+3.4 Cascode gate at ss, -40 C
+-----------------------------
+
+A cascode gate at PBIAS left the copies 0.09 V at ss, -40 C. The gate comes
+from a quarter pair copy on VREF into a high-IC diode, which leaves 0.17 to
+0.31 V over the corners.
+
+3.5 Node loading by the quiescent sinks
+---------------------------------------
+
+One half-width sink loaded each node with 0.86 uS at the fast corner. Each
+node has two unit sinks in series instead.
+
+3.6 Sinks from VREF
+-------------------
+
+Sinks biased from VREF pushed the gain node to the edge of its range at the
+slow and fast corners, so the sinks stay on NBIAS.
+
+3.7 Loop break by a large capacitor
+-----------------------------------
+
+Opening the loop with a 1 F capacitor from the gain node gave 24 to 29
+degrees at the slow corner. The whole circuit's operating point fails gmin
+and source stepping there, and the altered circuit settled in a state with
+one node near 0.9 V that a current kick showed to be unstable. The cmfb
+bench now computes the loop gain as -z12 z21 / (z11 z22) from AC-only
+current injections, which leaves the circuit and its operating point
+unchanged. On a standalone loop it agrees with a conventional break within
+0.3 degrees.
+
+3.8 Measure lines read as figures
+---------------------------------
+
+ngspice prints every meas result as "name = value", which the sign-off tool
+reads as a figure. The cmfb bench finds the crossover in control code.
+
+4 Whole circuit
+===============
+
+4.1 Operating point of the whole top
+------------------------------------
+
+The direct Newton solution of the whole filter failed in most runs, and
+with mismatch one sample in 30 failed gmin stepping, source stepping and
+the transient fallback too. The tuning loop alone needs the transient
+fallback, while the bias converges directly and the core with gmin
+stepping. The fixture now sets nodesets at typical values on the tuning
+loop's and the core's main nets, and every run converges. At 27 C every run
+converges directly. The slow corner (ss, -40 C, 1.08 V) and one mismatch
+sample in 30 still reach their operating point through ngspice's transient
+fallback, with or without the nodesets, which the sign-off tool notes. A
+nodeset on PBIAS at its typical value made the slow corner fail outright,
+so the bias lines have none. The cause at the slow corner is not found yet
+and the item is open.
