@@ -1,4 +1,4 @@
-* tuning loop phase margin at trim codes 0 and 15
+* tuning loop phase margin and VTUNE at trim codes 0 and 15
 * ----------------------------------------------------------------------
 * tuning.sp  tuning loop phase margin in place
 * ----------------------------------------------------------------------
@@ -31,6 +31,8 @@ repeat 2
   * Two injections at one code
   * --------------------------------------------------------------------
   op
+  let vtune_v = v(xdut.vtune)
+  print vtune_v
   alter Ia acmag = 1
   alter Ib acmag = 0
   ac dec 40 1k 100meg

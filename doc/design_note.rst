@@ -118,12 +118,18 @@ gives the reason for every size beside the device.
        are 0.884 and 0.896 units, and the node-2 cancellation is 0.07 unit
        made of five 1 um segments in series.
    * - cm_feedback
-     - tailless differential-difference pair of four 1 um by 1 um NMOS, a
-       gain stage and PMOS injectors with NMOS quiescent sinks.
+     - tailless differential-difference pair of four 1 um by 1 um NMOS with
+       diode loads, a gain stage of 1/8 copies with PMOS cascodes and a
+       cascoded NMOS mirror, 4 um by 2 um PMOS injectors, and two NBIAS
+       unit sinks in series on each node (2.5 uA). The compensation is
+       91 kOhm and 3.75 pF, a zero at 470 kHz. The DC loop transconductance
+       is 5 to 6 mS and each loop draws about 51 uA.
    * - bias_generator
-     - beta multiplier with an rppd resistor and a start-up branch. NBIAS
-       and PBIAS give 5 uA in a unit device (NMOS 1 um by 2 um, PMOS 4 um
-       by 2 um).
+     - beta multiplier of ratio 4 built from unit devices with a 24.7 kOhm
+       rppd resistor, and a start-up branch that draws 75 to 117 nA once
+       the generator runs. NBIAS and PBIAS give 5 uA in a unit device (NMOS
+       1 um by 2 um, PMOS 4 um by 2 um) at typical, 3.1 uA at slow and
+       7.7 uA at fast.
    * - trim_ladder
      - rppd string, 2 um wide, carrying 10 uA, with 16 symmetric tap pairs
        sensed through 2 um transmission gates.
@@ -134,3 +140,25 @@ gives the reason for every size beside the device.
    * - tuning_amplifier
      - two-stage Miller amplifier with a weak-inversion input pair. The
        filtered tuning voltage leaves through 155 kOhm and 6 pF.
+
+5 Open items
+============
+
+The items below are known and not yet closed. Each figure comes from a
+block simulation on the schematic at the corner named.
+
+* The replica's mismatch gives 1.41 % sigma of G (36 samples at typical),
+  or 4.2 % at 3 sigma, against the 2.5 % of the edge budget.
+* The common-mode offset of a node under mismatch has a sigma of 4.5 mV (30
+  samples at typical), about 1.6 % of G for each integrator, which the edge
+  budget does not hold yet.
+* The differential-difference pair reads the differential swing as common
+  mode (square law), so the node common mode falls by 3.1 mV at 80 mV of
+  differential swing. It sets the distortion at -54 to -57 dBc.
+* The wired-across swing at the fast corner exceeds the pair-length rule by
+  9 mV (section 3).
+* The loop-3 common-mode crossover at the slow corner is 0.98 MHz, just
+  under the 1 MHz goal.
+* The power is 0.628 mW at typical, above the first budget of 0.55 mW, as
+  the common-mode loops take 153 uA instead of 36 uA.
+* cm_feedback has a PBIAS port that it does not use.

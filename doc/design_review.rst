@@ -88,8 +88,8 @@ The table below lists the cases that would break a binding row.
        drops 0.218 V in all at ss, 85 C, 1.08 V, wcs resistors and code 15,
        which leaves the source 0.105 V above saturation. The replica input
        is 152 mV instead of 200 mV.
-     - block run at ss, 85 C, 1.08 V (design note 3); the crossing target
-       is not built yet
+     - tuning.vtune_v at codes 0 and 15, own row tuning_hot_low_supply
+       (0.3 V to 0.8 V) at ss, 85 C, 1.08 V
 
 2 Minor cases
 =============

@@ -39,7 +39,48 @@ devices' gates are the nodes, so VTUNE sets their current and with it G.
 
 ## 2 Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/ladder_filter.toml` of
+commit 0364ff7, on the schematic (transistors with estimated junction areas
+and wire loads, no layout). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
+-40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Trim is
+chosen at 27 C and 1.2 V with each corner's process and held at the corner.
+The table lists every row of the specification and three rows of the design.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| Passband edge after trim (MHz) | 3.906 to 4.494 | 4.256 | 4.220 | 4.111 | met, schematic |
+| Edge at reset code 8, untrimmed (MHz) | reported | 4.256 | 3.551 | 5.210 | reported |
+| Trim step (%) | 0 to 3.5 | 3.21 to 3.44 | 3.21 to 3.44 | 3.26 to 3.47 | met |
+| Passband ripple (dB) | at most 0.6 | 0.39 | 0.42 | 0.33 | met |
+| Attenuation from 9.24 MHz (dB) | at least 28 | 30.4 | 30.5 | 30.3 | met |
+| Input noise, 10 kHz to 4.2 MHz (nA rms) | at most 25 | 20.9 | 19.0 | 22.1 | met, schematic |
+| Input noise, stretch (nA rms) | at most 15 | 20.9 | 19.0 | 22.1 | not met, stretch |
+| THD, 8 uA peak at 500 kHz (dBc) | at most -40 | -57.2 | -54.2 | -57.3 | met |
+| Supply ripple to output, 30 samples (nA) | below 20 | 0.56 to 13.8 | | | met, typical |
+| Tuning loop phase margin (deg) | at least 55 | 68.0 | 74.2 | 68.4 | met |
+| Common-mode loop phase margin (deg) | at least 50 | 70.0 | 71.1 | 66.9 | met |
+| Reference current after both ramps (uA) | at least 1 | 5.57 | 3.48 | 8.43 | met |
+| Power (mW) | at most 1.5 | 0.628 | | | met, typical |
+| 1 MHz gain after power-up (dB) | -1 to 1 | 0.006 | 0.101 | -0.152 | met |
+| Node common-mode offset (mV), design | at most 2 | 0.41 | 0.22 | 1.09 | met |
+| VTUNE after both ramps (V), design | 0.3 to 0.8 | 0.472 | 0.493 | 0.481 | met |
+| VTUNE at codes 0 and 15, ss 85 C 1.08 V (V), design | 0.3 to 0.8 | | 0.485 to 0.612 | | met |
+| Model edge against transistors (%) | at most 3 | | | | open, no model yet |
+| Dynamic range on the model (dB), stretch | at least 50 | | | | open, no model yet |
+| Logic bench, slack and routing | 0 failures, no negative slack | | | | open, no logic yet |
+
+The verdict of that run is SIGNOFF OPEN: every transistor row is met at
+every corner, and what is not built yet (the model, the trim logic and the
+drawn core) stands in signoff/pending. The edge, the noise and the other
+rows are still judged on the schematic core, because the drawn and
+extracted core is not built yet. The trimmed AC response at typical is
+shown below (schematic, drawn by `make plots`).
+
+![AC response](doc/ac_response.png)
+
+The power is 0.628 mW against the 1.5 mW limit. The common-mode loops take
+about 153 uA, more than the 36 uA first budgeted, so the total is above the
+0.55 mW that the first budget allowed.
 
 ## 3 Ports
 
