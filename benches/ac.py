@@ -53,8 +53,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"ac bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(bench.main(main, "ac"))

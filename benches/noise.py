@@ -8,7 +8,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import bench, ngspice, noise  # noqa: E402
-from measure.wrdata import MeasurementError  # noqa: E402
 
 NOISE_BODY = """
 Iin      iinn     iinp     dc 0 ac 0.5
@@ -22,8 +21,7 @@ wrdata noise.txt inoise_spectrum
 
 def main():
     corner = bench.Corner()
-    code, _ = bench.search_code(
-        lambda code: bench.edge_at(corner, code, bench.TRIM_TEMP, bench.TRIM_VDD, f"trim{code:02d}"))
+    code = bench.trimmed_code(corner)
 
     # ngspice refers the noise to a unit current in the floating source,
     # which is half of i_d, so the density is doubled to refer it to i_d.
@@ -35,8 +33,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"noise bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(bench.main(main, "noise"))

@@ -8,7 +8,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import bench, ngspice, spectrum  # noqa: E402
-from measure.wrdata import MeasurementError  # noqa: E402
 
 TONE_HZ = 500e3
 PERIODS = 4
@@ -27,8 +26,7 @@ wrdata tran.txt out
 
 def main():
     corner = bench.Corner()
-    code, _ = bench.search_code(
-        lambda code: bench.edge_at(corner, code, bench.TRIM_TEMP, bench.TRIM_VDD, f"trim{code:02d}"))
+    code = bench.trimmed_code(corner)
     deck = corner.deck(f"distortion, code {code}", THD_BODY, corner.temp, corner.vdd, code)
     table = ngspice.run(deck, corner.folder / "thd", "thd", {"tran.txt": 2})["tran.txt"]
     bench.print_figure("thd_dbc", spectrum.thd_dbc(table[:, 0], table[:, 1], TONE_HZ, PERIODS))
@@ -36,8 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"thd bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(bench.main(main, "thd"))

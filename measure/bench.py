@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -114,6 +115,21 @@ def search_code(edge_of, target=TARGET_EDGE_HZ, codes=CODES):
     pair = [low, high]
     best = pair[response.nearest_code([edges[low], edges[high]], target)]
     return best, edges
+
+
+def trimmed_code(corner):
+    """Trim code chosen at 27 C and 1.2 V with the corner's process."""
+    code, _ = search_code(lambda code: edge_at(corner, code, TRIM_TEMP, TRIM_VDD, f"trim{code:02d}"))
+    return code
+
+
+def main(bench, name):
+    """Run a command bench; a failed measurement or simulation exits 1."""
+    try:
+        return bench()
+    except MeasurementError as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        return 1
 
 
 def print_figure(name, value):

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 import numpy as np
 
-from measure.wrdata import MeasurementError
+from measure.wrdata import MeasurementError, covers, curve
 
 
 def integrated_rms(frequency, density, low_hz, high_hz):
@@ -12,16 +12,10 @@ def integrated_rms(frequency, density, low_hz, high_hz):
     The density squared is integrated by the trapezoid rule on the given
     points, with both ends interpolated in log frequency.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.shape != density.shape or frequency.ndim != 1 or len(frequency) < 2:
-        raise MeasurementError("frequency and density must be equal 1-D arrays")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
-        raise MeasurementError("noise holds values that are not finite")
-    if np.any(np.diff(frequency) <= 0) or np.any(density < 0):
-        raise MeasurementError("frequency must rise and density must not be negative")
-    if frequency[0] > low_hz * 1.0001 or frequency[-1] < high_hz * 0.9999:
-        raise MeasurementError(f"noise covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, not {low_hz:.3g} to {high_hz:.3g}")
+    frequency, density = curve(frequency, density, 2, "noise")
+    if np.any(density < 0):
+        raise MeasurementError("noise density must not be negative")
+    covers(frequency, low_hz, high_hz, "noise")
 
     power = density ** 2
     inside = (frequency > low_hz) & (frequency < high_hz)

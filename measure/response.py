@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 import numpy as np
 
-from measure.wrdata import MeasurementError
+from measure.wrdata import MeasurementError, covers, curve
 
 EDGE_TOLERANCE_DB = 0.35
 BAND_LOW_HZ = 10e3
@@ -12,18 +12,8 @@ STOPBAND_STOP_HZ = 100e6
 
 
 def _check(frequency, gain_db):
-    frequency = np.asarray(frequency, dtype=float)
-    gain_db = np.asarray(gain_db, dtype=float)
-    if frequency.shape != gain_db.shape or frequency.ndim != 1 or len(frequency) < 10:
-        raise MeasurementError("frequency and gain must be equal 1-D arrays of ten points or more")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain_db))):
-        raise MeasurementError("response holds values that are not finite")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasurementError("frequency must rise")
-    if frequency[0] > BAND_LOW_HZ * 1.0001 or frequency[-1] < STOPBAND_STOP_HZ * 0.9999:
-        raise MeasurementError(
-            f"response covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
-            f"not {BAND_LOW_HZ:.3g} to {STOPBAND_STOP_HZ:.3g} Hz")
+    frequency, gain_db = curve(frequency, gain_db, 10, "response")
+    covers(frequency, BAND_LOW_HZ, STOPBAND_STOP_HZ, "response")
     return frequency, gain_db
 
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 import numpy as np
 
-from measure.wrdata import MeasurementError
+from measure.wrdata import MeasurementError, curve
 
 
 def harmonic_amplitudes(time, signal, fundamental_hz, periods, harmonics=9, points_per_period=64):
@@ -12,14 +12,7 @@ def harmonic_amplitudes(time, signal, fundamental_hz, periods, harmonics=9, poin
     The record is resampled on a uniform grid of exactly `periods` periods,
     so no window is needed and every harmonic falls on a bin.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.ndim != 1 or len(time) < 16:
-        raise MeasurementError("time and signal must be equal 1-D arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasurementError("record holds values that are not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time must rise")
+    time, signal = curve(time, signal, 16, "record")
     span = periods / fundamental_hz
     if time[-1] - time[0] < span * (1 - 1e-9):
         raise MeasurementError(f"record of {time[-1] - time[0]:.3g} s is shorter than {periods} periods")

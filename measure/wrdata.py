@@ -40,3 +40,22 @@ def read_table(path, columns):
     if not np.all(np.isfinite(result)):
         raise MeasurementError(f"{path}: values that are not finite")
     return result
+
+
+def curve(scale, values, least, what):
+    """Check a sampled curve: equal 1-D arrays of `least` points or more,
+    finite, on a rising scale. Returns both as float arrays."""
+    scale = np.asarray(scale, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if scale.shape != values.shape or scale.ndim != 1 or len(scale) < least:
+        raise MeasurementError(f"{what} must be two equal 1-D arrays of {least} points or more")
+    if not (np.all(np.isfinite(scale)) and np.all(np.isfinite(values))):
+        raise MeasurementError(f"{what} holds values that are not finite")
+    if np.any(np.diff(scale) <= 0):
+        raise MeasurementError(f"the scale of {what} must rise")
+    return scale, values
+
+
+def covers(scale, low, high, what):
+    if scale[0] > low * 1.0001 or scale[-1] < high * 0.9999:
+        raise MeasurementError(f"{what} covers {scale[0]:.3g} to {scale[-1]:.3g} Hz, not {low:.3g} to {high:.3g} Hz")

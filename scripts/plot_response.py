@@ -32,7 +32,7 @@ def typical_corner(folder):
 
 def main(output):
     corner = typical_corner(ROOT / "build" / "plots")
-    code, _ = bench.search_code(lambda code: bench.edge_at(corner, code, corner.temp, corner.vdd, f"trim{code:02d}"))
+    code = bench.trimmed_code(corner)
     frequency, gain = bench.ac_response(corner, code, corner.temp, corner.vdd, "trimmed")
     edge = response.passband_edge(frequency, gain)
 

@@ -87,3 +87,11 @@ def test_figure_must_be_finite(capsys):
     assert capsys.readouterr().out == "edge_mhz = 4.2\n"
     with pytest.raises(MeasurementError):
         bench.print_figure("edge_mhz", float("nan"))
+
+
+def test_failed_bench_exits_one(capsys):
+    def failing():
+        raise MeasurementError("no ac.txt")
+    assert bench.main(failing, "ac") == 1
+    assert "ac bench failed: no ac.txt" in capsys.readouterr().err
+    assert bench.main(lambda: 0, "ac") == 0
