@@ -160,5 +160,6 @@ block simulation on the schematic at the corner named.
 * The loop-3 common-mode crossover at the slow corner is 0.98 MHz, just
   under the 1 MHz goal.
 * The power is 0.628 mW at typical, above the first budget of 0.55 mW, as
-  the common-mode loops take 153 uA instead of 36 uA.
+  the common-mode loops take 153 uA instead of 36 uA. Three attempts to
+  cut it each cost the node offset row (doc/failures.rst, 3.9).
 * cm_feedback has a PBIAS port that it does not use.

@@ -206,6 +206,24 @@ unchanged. On a standalone loop it agrees with a conventional break within
 ngspice prints every meas result as "name = value", which the sign-off tool
 reads as a figure. The cmfb bench finds the crossover in control code.
 
+3.9 Power above the first budget
+--------------------------------
+
+The whole filter takes 0.628 mW at typical, against a first budget of
+0.55 mW (the limit is 1.5 mW). The three common-mode loops take about
+153 uA, where 36 uA was budgeted, and most of it flows in the four
+differential-difference devices of each loop (about 31 uA). Three attempts
+were run on the whole filter, each with the sign-off benches at the
+corners named. Lengthening those devices to 2 um and halving the
+compensation capacitor gave 0.575 mW, with the loop margins down to 54 to
+60 degrees. Devices of 1 um by 4 um with the full capacitor gave 0.538 mW,
+69 to 76 degrees and 5 dB less distortion, but the node offset at the fast
+corner rose to 2.39 mV against the 2 mV row. Devices of 1.2 um by 4 um gave
+0.549 mW and 2.06 mV at the fast corner. Every cut that meets the budget
+costs the loop gain that holds the offset, so the loops keep their
+1 um by 1 um devices, and the budget is not met. The tuning replica's
+current is set by its matching (section 2), which is short already.
+
 4 Whole circuit
 ===============
 
