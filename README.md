@@ -39,8 +39,8 @@ devices' gates are the nodes, so VTUNE sets their current and with it G.
 
 ## 2 Results
 
-All figures below come from one `signoff run signoff/ladder_filter.toml` of
-commit 0364ff7, on the schematic (transistors with estimated junction areas
+All figures below come from the `signoff run signoff/ladder_filter.toml` that
+`.ci/run` made on a clean clone of commit 8c71d28, on the schematic (transistors with estimated junction areas
 and wire loads, no layout). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
 -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Trim is
 chosen at 27 C and 1.2 V with each corner's process and held at the corner.
