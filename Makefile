@@ -25,7 +25,8 @@ $(VENV)/.installed: requirements.txt
 # Filter at the typical corner
 # ----------------------------------------------------------------------
 typical: venv
-	@for bench in $(TYPICAL); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@for bench in $(TYPICAL); do signoff sim $(CONFIG) $$bench --corner tt > /dev/null || exit 1; \
+	    cat build/signoff/ladder_filter.sim.$$bench/spec/table.md; done
 
 plots: venv
 	$(PYTHON) scripts/plot_response.py doc/ac_response.png

@@ -49,7 +49,7 @@ The table lists every row of the specification and three rows of the design.
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
 | Passband edge after trim (MHz) | 3.906 to 4.494 | 4.256 | 4.220 | 4.111 | met, schematic |
-| Edge at reset code 8, untrimmed (MHz) | reported | 4.256 | 3.551 | 5.210 | reported |
+| Edge at reset code 8, untrimmed, 27 C 1.2 V (MHz) | reported | 4.256 | 3.551 | 5.210 | reported |
 | Trim step (%) | 0 to 3.5 | 3.21 to 3.44 | 3.21 to 3.44 | 3.26 to 3.47 | met |
 | Passband ripple (dB) | at most 0.6 | 0.39 | 0.42 | 0.33 | met |
 | Attenuation from 9.24 MHz (dB) | at least 28 | 30.4 | 30.5 | 30.3 | met |
