@@ -23,6 +23,7 @@ def static_offset_mv(corner, code):
     nets = " ".join(f"v({node})-v({bench.VTUNE})" for node in bench.NODES)
     deck = corner.deck("node offsets", OP_BODY.format(nets=nets), corner.temp, corner.vdd, code)
     folder = corner.folder / "op"
+    (folder / "op.txt").unlink(missing_ok=True)
     ngspice.run(deck, folder, "op", {})
     values = (folder / "op.txt").read_text().split()
     if len(values) != 2 * len(bench.NODES):

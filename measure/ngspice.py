@@ -23,7 +23,7 @@ def spiceinit():
 
 
 def run(deck, folder, name, outputs):
-    """Run deck as folder/name.sp and return {file: (columns, table)} for each wrdata output.
+    """Run deck as folder/name.sp and return {file: table} for each wrdata output.
 
     outputs maps each wrdata file name to its column count, scale included.
     Any ngspice error, a non-zero exit or a missing output raises.

@@ -5,8 +5,6 @@ import sys
 import tempfile
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import ngspice  # noqa: E402
@@ -39,11 +37,7 @@ def header(corner):
 def run(deck, outputs):
     """Run a deck in a scratch folder and return each named wrdata file as an array.
 
-    outputs is a dict of file name to column count (scale included), or a
-    list of file names, which are returned as written, scales repeated.
+    outputs maps each file name to its column count, scale included.
     """
     with tempfile.TemporaryDirectory(prefix="kit_") as folder:
-        if isinstance(outputs, dict):
-            return ngspice.run(deck, folder, "deck", outputs)
-        ngspice.run(deck, folder, "deck", {})
-        return {name: np.loadtxt(Path(folder) / name, ndmin=2) for name in outputs}
+        return ngspice.run(deck, folder, "deck", outputs)
