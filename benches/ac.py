@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import bench, ngspice, response  # noqa: E402
+from measure import bench, response  # noqa: E402
 from measure.wrdata import MeasurementError  # noqa: E402
 
 OP_BODY = """
@@ -21,10 +21,8 @@ wrdata op.txt {nets}
 
 def static_offset_mv(corner, code):
     nets = " ".join(f"v({node})-v({bench.VTUNE})" for node in bench.NODES)
-    deck = corner.deck("node offsets", OP_BODY.format(nets=nets), corner.temp, corner.vdd, code)
-    folder = corner.folder / "op"
-    (folder / "op.txt").unlink(missing_ok=True)
-    ngspice.run(deck, folder, "op", {})
+    (corner.folder / "op" / "op.txt").unlink(missing_ok=True)
+    _, folder = corner.solve("node offsets", OP_BODY.format(nets=nets), corner.temp, corner.vdd, code, "op", {})
     values = (folder / "op.txt").read_text().split()
     if len(values) != 2 * len(bench.NODES):
         raise MeasurementError(f"op.txt: {len(values)} fields, expected {2 * len(bench.NODES)}")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import bench, ngspice, noise  # noqa: E402
+from measure import bench, noise  # noqa: E402
 
 NOISE_BODY = """
 Iin      iinn     iinp     dc 0 ac 0.5
@@ -25,8 +25,9 @@ def main():
 
     # ngspice refers the noise to a unit current in the floating source,
     # which is half of i_d, so the density is doubled to refer it to i_d.
-    deck = corner.deck(f"input noise, code {code}", NOISE_BODY, corner.temp, corner.vdd, code)
-    table = ngspice.run(deck, corner.folder / "noise", "noise", {"noise.txt": 2})["noise.txt"]
+    tables, _ = corner.solve(f"input noise, code {code}", NOISE_BODY, corner.temp, corner.vdd, code,
+                             "noise", {"noise.txt": 2})
+    table = tables["noise.txt"]
     density = 2.0 * table[:, 1]
     bench.print_figure("in_na", 1e9 * noise.integrated_rms(table[:, 0], density, 10e3, 4.2e6))
     return 0

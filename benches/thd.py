@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import bench, ngspice, spectrum  # noqa: E402
+from measure import bench, spectrum  # noqa: E402
 
 TONE_HZ = 500e3
 PERIODS = 4
@@ -27,8 +27,9 @@ wrdata tran.txt out
 def main():
     corner = bench.Corner()
     code = bench.trimmed_code(corner)
-    deck = corner.deck(f"distortion, code {code}", THD_BODY, corner.temp, corner.vdd, code)
-    table = ngspice.run(deck, corner.folder / "thd", "thd", {"tran.txt": 2})["tran.txt"]
+    tables, _ = corner.solve(f"distortion, code {code}", THD_BODY, corner.temp, corner.vdd, code,
+                             "thd", {"tran.txt": 2})
+    table = tables["tran.txt"]
     bench.print_figure("thd_dbc", spectrum.thd_dbc(table[:, 0], table[:, 1], TONE_HZ, PERIODS))
     return 0
 

@@ -17,6 +17,7 @@ TRIM_VDD = 1.2
 TARGET_EDGE_HZ = 4.2e6
 CODES = 16
 RESET_CODE = 8
+NOMINAL_STEP = 1.034
 
 # nets of the filter core and the tuning voltage, as named in ladder_filter;
 # node 1 is the input net itself
@@ -51,7 +52,7 @@ class Corner:
             raise MeasurementError(f"{self.header}: expected one .temp and one .param vdd line")
         return text
 
-    def deck(self, title, body, temp, vdd, code):
+    def deck(self, title, body, temp, vdd, code, supply="{vdd}", nodeset=""):
         return "\n".join([
             f"* {title}",
             self.models(temp, vdd),
@@ -60,11 +61,51 @@ class Corner:
             f".include {ROOT / 'spice' / 'ladder_filter.spice'}",
             f".include {ROOT / 'benches' / 'fixture.spice'}",
             f".param code = {code}",
-            "Vdd      vdd      0        {vdd}",
+            f"Vdd      vdd      0        {supply}",
+            nodeset,
             body,
             ".end",
             "",
         ])
+
+    def solve(self, title, body, temp, vdd, code, name, outputs):
+        """Run a deck on a DC operating point; return its wrdata tables and its folder.
+
+        Newton starts from the fixture's typical nodesets. Where that finds no
+        DC solution, the die is powered up in a transient, every node is
+        seeded with its settled voltage, and the deck runs again.
+        """
+        folder = self.folder / name
+        deck = self.deck(title, body, temp, vdd, code)
+        try:
+            return ngspice.run(deck, folder, name, outputs), folder
+        except ngspice.OperatingPointError:
+            seed = settled_nodeset(self, temp, vdd, code, folder)
+            deck = self.deck(title, body, temp, vdd, code, nodeset=seed)
+            return ngspice.run(deck, folder, name, outputs), folder
+
+
+# The power-up transient of the start-up bench settles within 20 us at
+# every corner; 50 us leaves margin. It starts from every node at 0 V
+# (uic), as the supply does, so no operating point is needed.
+SETTLE_BODY = """
+Iin      iinn     iinp     dc 0
+.control
+tran 20n 50u 49.9u 100n uic
+set wr_vecnames
+set wr_singlescale
+wrdata settled.txt all
+.endc
+"""
+
+
+def settled_nodeset(corner, temp, vdd, code, folder):
+    """.nodeset of every node at its voltage after a power-up transient."""
+    deck = corner.deck(f"power-up, code {code}", SETTLE_BODY, temp, vdd, code, supply="pwl(0 0 1u {vdd})")
+    (folder / "settled.txt").unlink(missing_ok=True)
+    ngspice.run(deck, folder, "settle", {})
+    nodes = ngspice.settled_nodes(folder / "settled.txt")
+    return ".nodeset\n" + "\n".join(f"+ v({node})={value:.6g}" for node, value in nodes.items())
 
 
 AC_BODY = """
@@ -80,9 +121,8 @@ wrdata ac.txt gain
 
 def ac_response(corner, code, temp, vdd, name):
     """Differential current gain in dB from the source to the ADC."""
-    deck = corner.deck(f"ac response, code {code}", AC_BODY, temp, vdd, code)
-    table = ngspice.run(deck, corner.folder / name, name, {"ac.txt": 2})["ac.txt"]
-    return table[:, 0], table[:, 1]
+    tables, _ = corner.solve(f"ac response, code {code}", AC_BODY, temp, vdd, code, name, {"ac.txt": 2})
+    return tables["ac.txt"][:, 0], tables["ac.txt"][:, 1]
 
 
 def edge_at(corner, code, temp, vdd, name):
@@ -114,6 +154,38 @@ def search_code(edge_of, target=TARGET_EDGE_HZ, codes=CODES):
         raise MeasurementError(f"edge does not rise from code {low} to code {high}")
     pair = [low, high]
     best = pair[response.nearest_code([edges[low], edges[high]], target)]
+    return best, edges
+
+
+def walk_code(edge_of, start, start_edge, step=NOMINAL_STEP, target=TARGET_EDGE_HZ, codes=CODES):
+    """Code whose edge is nearest the target, predicted from one edge and walked to the bracket.
+
+    The first guess assumes equal steps of `step` from `start`, whose edge is
+    already known. From there the walk goes one code at a time toward the
+    target until the target lies between two simulated codes (or an end code
+    is reached), so a right guess costs one run more. Returns the code and the
+    edges found, by code.
+    """
+    edges = {start: start_edge}
+
+    def edge(code):
+        if code not in edges:
+            edges[code] = edge_of(code)
+        return edges[code]
+
+    guess = start + int(round(np.log(target / start_edge) / np.log(step)))
+    code = min(max(guess, 0), codes - 1)
+    direction = 1 if edge(code) < target else -1
+    while 0 <= code + direction < codes:
+        neighbour = code + direction
+        if (edge(neighbour) - edge(code)) * direction <= 0:
+            raise MeasurementError(f"edge does not rise from code {min(code, neighbour)} "
+                                   f"to code {max(code, neighbour)}")
+        if (edge(neighbour) >= target) == (direction > 0):
+            break
+        code = neighbour
+    bracket = sorted({code, min(max(code + direction, 0), codes - 1)})
+    best = bracket[response.nearest_code([edges[c] for c in bracket], target)]
     return best, edges
 
 

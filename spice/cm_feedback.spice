@@ -2,37 +2,41 @@
 * cm_feedback.spice  common-mode loop of one integrator
 * ----------------------------------------------------------------------
 
-* PBIAS is not used inside. The cascode gate is made locally from VREF
-* because a gate at PBIAS leaves the copies in triode at ss, -40 C.
-.subckt cm_feedback VDD VSS NODEP NODEN VREF NBIAS PBIAS
+* The cascode gate is made locally from VREF, because a gate at PBIAS
+* leaves the copies in triode at ss, -40 C.
+.subckt cm_feedback VDD VSS NODEP NODEN VREF NBIAS
 
 * ----------------------------------------------------------------------
 * Differential-difference pair
 * ----------------------------------------------------------------------
-* unit pair copy, same density as the filter pairs
-XDS1  SENSE          NODEP          VSS            VSS  sg13_lv_nmos  w=1u     l=1u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-* unit pair copy
-XDS2  SENSE          NODEN          VSS            VSS  sg13_lv_nmos  w=1u     l=1u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-* unit pair copy
-XDR1  REFERENCE      VREF           VSS            VSS  sg13_lv_nmos  w=1u     l=1u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-* unit pair copy
-XDR2  REFERENCE      VREF           VSS            VSS  sg13_lv_nmos  w=1u     l=1u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
+* Sixteen times the area of a pair copy at its W/L, for a quarter of
+* its threshold mismatch. Every mV of node offset moves G by about 0.4 %.
+* 4u/4u, pair copy density
+XDS1  SENSE          NODEP          VSS            VSS  sg13_lv_nmos  w=4u     l=4u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
+* 4u/4u
+XDS2  SENSE          NODEN          VSS            VSS  sg13_lv_nmos  w=4u     l=4u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
+* 4u/4u, same length as the sense pair
+XDR1  REFERENCE      VREF           VSS            VSS  sg13_lv_nmos  w=4u     l=4u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
+* 4u/4u
+XDR2  REFERENCE      VREF           VSS            VSS  sg13_lv_nmos  w=4u     l=4u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
 
 * diode loads
 * The PMOS current density drops steeply above 16 um of finger width in
 * this kit (by half at 32 um), so wide devices use 4 um fingers.
-* eight 4u/2u fingers, IC 6
-XLS   SENSE          SENSE          VDD            VDD  sg13_lv_pmos  w=32u    l=2u  ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
-* eight 4u/2u fingers, IC 6
-XLR   REFERENCE      REFERENCE      VDD            VDD  sg13_lv_pmos  w=32u    l=2u  ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
+* The copy ratio error of XCS and XCR is an offset at the nodes, so the
+* loads and copies are long. L = 4 um halves the error of L = 2 um.
+* eight 4u/4u fingers, IC 12
+XLS   SENSE          SENSE          VDD            VDD  sg13_lv_pmos  w=32u    l=4u  ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
+* eight 4u/4u fingers, IC 12
+XLR   REFERENCE      REFERENCE      VDD            VDD  sg13_lv_pmos  w=32u    l=4u  ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
 
 * ----------------------------------------------------------------------
 * Gain stage
 * ----------------------------------------------------------------------
 * one finger of the diode, 1/8 of the DDA current
-XCS   SENSE_TOP      SENSE          VDD            VDD  sg13_lv_pmos  w=4u     l=2u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
+XCS   SENSE_TOP      SENSE          VDD            VDD  sg13_lv_pmos  w=4u     l=4u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
 * one finger of the diode
-XCR   REFERENCE_TOP  REFERENCE      VDD            VDD  sg13_lv_pmos  w=4u     l=2u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
+XCR   REFERENCE_TOP  REFERENCE      VDD            VDD  sg13_lv_pmos  w=4u     l=4u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
 
 * PMOS cascodes
 * Both copies are cascoded, so their drains sit at one voltage and their
@@ -53,12 +57,13 @@ XKR   CASCODE        CASCODE_BIAS   REFERENCE_TOP  VDD  sg13_lv_pmos  w=16u    l
 * the mirror output is cascoded from a stacked diode.
 * IC 0.7, low gate voltage for the stack
 XNC1  CASCODE        CASCODE        MIRROR         VSS  sg13_lv_nmos  w=8u     l=2u  ng=1  as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u
-* two 4u/4u fingers, IC 1.5, L for matching
-XNM1  MIRROR         MIRROR         VSS            VSS  sg13_lv_nmos  w=8u     l=4u  ng=2  as=2.72p   ad=2.72p   ps=17.36u  pd=17.36u
+* The mirror ratio error is a node offset, largest at ss and -40 C.
+* eight 4u/16u fingers, IC 1.5, L for matching
+XNM1  MIRROR         MIRROR         VSS            VSS  sg13_lv_nmos  w=32u    l=16u ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
 * IC 0.7, copy of the stacked diode
 XNC2  GAIN           CASCODE        MIRROR_LOW     VSS  sg13_lv_nmos  w=8u     l=2u  ng=1  as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u
-* two 4u/4u fingers, copy of the mirror diode
-XNM2  MIRROR_LOW     MIRROR         VSS            VSS  sg13_lv_nmos  w=8u     l=4u  ng=2  as=2.72p   ad=2.72p   ps=17.36u  pd=17.36u
+* eight 4u/16u fingers, copy of the mirror diode
+XNM2  MIRROR_LOW     MIRROR         VSS            VSS  sg13_lv_nmos  w=32u    l=16u ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
 
 * lag compensation
 * The zero at 470 kHz flattens the gain stage below the crossover, so the

@@ -11,22 +11,24 @@
 * transconductor T3
 XAVG  VDD  VSS  N3P  N3N  AVG3  NBIAS  PBIAS  VREF  gm_average
 
+* Source widths carry each pair copy's current, as in integrator_c1.
+
 * into node 2, straight
 * 0.75 unit, node 2 scaled by 0.75
-XT32  VDD  VSS  N3P  N3N  AVG3  N2P    N2N    gm_output  wn=0.75u   wp=7.5u
+XT32  VDD  VSS  N3P  N3N  AVG3  N2P    N2N    gm_output  wn=0.75u   wp=7.13u
 
 * termination RL, straight
 * 0.896 unit, trimmed so that node 3 totals G
-XRL   VDD  VSS  N3P  N3N  AVG3  N3P    N3N    gm_output  wn=0.896u  wp=8.95u
+XRL   VDD  VSS  N3P  N3N  AVG3  N3P    N3N    gm_output  wn=0.896u  wp=8.62u
 
 * output to the ADC, wired across
 * 0.992 unit, the drain at 0.6 V raises gm by 2 %, centred over the corners
-XOA   VDD  VSS  N3P  N3N  AVG3  IOUTN  IOUTP  gm_output  wn=0.992u  wp=9.9u
+XOA   VDD  VSS  N3P  N3N  AVG3  IOUTN  IOUTP  gm_output  wn=0.992u  wp=9.99u
 * second output for 2 G
-XOB   VDD  VSS  N3P  N3N  AVG3  IOUTN  IOUTP  gm_output  wn=0.992u  wp=9.9u
+XOB   VDD  VSS  N3P  N3N  AVG3  IOUTN  IOUTP  gm_output  wn=0.992u  wp=9.99u
 
 * common-mode loop
-XCM   VDD  VSS  N3P  N3N  VREF  NBIAS  PBIAS  cm_feedback
+XCM   VDD  VSS  N3P  N3N  VREF  NBIAS  cm_feedback
 
 * node 3 capacitors
 * 3.19 pF per side less 0.07 pF of device parasitics

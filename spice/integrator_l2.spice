@@ -11,13 +11,15 @@
 * transconductor T2
 XAVG  VDD  VSS  N2P  N2N  AVG2  NBIAS  PBIAS  VREF  gm_average
 
+* Source widths carry each pair copy's current, as in integrator_c1.
+
 * into node 1, straight
 * 1.333 G, node 2 scaled by 0.75, width trimmed, gm grows faster than W
-XT21  VDD  VSS  N2P  N2N  AVG2  N1P  N1N  gm_output  wn=1.31u   wp=13.33u
+XT21  VDD  VSS  N2P  N2N  AVG2  N1P  N1N  gm_output  wn=1.31u   wp=13.04u
 
 * into node 3, wired across
 * 1.333 G, node 2 scaled by 0.75, width trimmed, gm grows faster than W
-XT23  VDD  VSS  N2P  N2N  AVG2  N3N  N3P  gm_output  wn=1.31u   wp=13.33u
+XT23  VDD  VSS  N2P  N2N  AVG2  N3N  N3P  gm_output  wn=1.31u   wp=13.04u
 
 * loss cancellation, wired across onto node 2
 * Five 1 um segments in series make a 0.07 unit copy, which would otherwise
@@ -35,13 +37,13 @@ XLN2  LN1  N2N   LN2  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119
 XLN3  LN2  N2N   LN3  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
 XLN4  LN3  N2N   LN4  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
 XLN5  LN4  N2N   VSS  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
-* 0.07 of a unit average source
-XLSP  N2N  AVG2  VDD  VDD  sg13_lv_pmos  w=0.7u  l=2u  ng=1  as=0.238p  ad=0.238p  ps=2.08u  pd=2.08u
-* 0.07 of a unit average source
-XLSN  N2P  AVG2  VDD  VDD  sg13_lv_pmos  w=0.7u  l=2u  ng=1  as=0.238p  ad=0.238p  ps=2.08u  pd=2.08u
+* matched to the stack's current, which falls short of 0.07 unit
+XLSP  N2N  AVG2  VDD  VDD  sg13_lv_pmos  w=0.54u l=2u  ng=1  as=0.184p  ad=0.184p  ps=1.76u  pd=1.76u
+* matched to the stack's current
+XLSN  N2P  AVG2  VDD  VDD  sg13_lv_pmos  w=0.54u l=2u  ng=1  as=0.184p  ad=0.184p  ps=1.76u  pd=1.76u
 
 * common-mode loop
-XCM   VDD  VSS  N2P  N2N  VREF  NBIAS  PBIAS  cm_feedback
+XCM   VDD  VSS  N2P  N2N  VREF  NBIAS  cm_feedback
 
 * node 2 capacitors
 * The node is scaled by its inputs alone, so it keeps the full 0.965 unit.

@@ -9,8 +9,8 @@
 * ----------------------------------------------------------------------
 * I_T source
 * ----------------------------------------------------------------------
-XMT1    TOP     PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit, matches the reference units
-XMT2    TOP     PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit, matches the reference units
+XMT1    TOP     PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ long PBIAS unit, matches the reference units
+XMT2    TOP     PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ long PBIAS unit, matches the reference units
 
 * ----------------------------------------------------------------------
 * String

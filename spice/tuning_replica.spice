@@ -8,6 +8,8 @@
 * Replica pairs
 * ----------------------------------------------------------------------
 * Separate instances, so each device takes its own mismatch draw.
+* Sixteen copies a side hold the replica's share of the edge spread to
+* about 1 % sigma.
 XMP1    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
 XMP2    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
 XMP3    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
@@ -16,6 +18,14 @@ XMP5    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p
 XMP6    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
 XMP7    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
 XMP8    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
+XMP9    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
+XMP10   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
+XMP11   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
+XMP12   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
+XMP13   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
+XMP14   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
+XMP15   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
+XMP16   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
 
 XMN1    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
 XMN2    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
@@ -25,36 +35,61 @@ XMN5    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p
 XMN6    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
 XMN7    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
 XMN8    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
+XMN9    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
+XMN10   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
+XMN11   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
+XMN12   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
+XMN13   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
+XMN14   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
+XMN15   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
+XMN16   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=1u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ pair device of the core
 
 * ----------------------------------------------------------------------
 * Reference current
 * ----------------------------------------------------------------------
-* Sixteen units against the two of I_T, m = 8.
-XMR1    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit
-XMR2    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit
-XMR3    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit
-XMR4    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit
-XMR5    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit
-XMR6    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit
-XMR7    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit
-XMR8    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit
-XMR9    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit
-XMR10   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit
-XMR11   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit
-XMR12   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit
-XMR13   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit
-XMR14   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit
-XMR15   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit
-XMR16   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=4u    l=2u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ PBIAS unit
+* Thirty-two units against the two of I_T, m = 16. The units are 8u/4u
+* for a quarter of the ratio error of 4u/2u units.
+XMR1    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR2    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR3    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR4    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR5    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR6    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR7    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR8    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR9    DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR10   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR11   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR12   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR13   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR14   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR15   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR16   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR17   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR18   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR19   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR20   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR21   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR22   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR23   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR24   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR25   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR26   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR27   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR28   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR29   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR30   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR31   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
+XMR32   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u   $ PBIAS unit, long
 
 * ----------------------------------------------------------------------
 * Drain loads
 * ----------------------------------------------------------------------
-XMLP    DP      LOAD    VDD     VDD  sg13_lv_pmos  w=96u   l=2u    ng=1 as=32.64p  ad=32.64p  ps=192.7u  pd=192.7u  $ In to 120 uA, saturated at 0.38 V
-XMLN    DN      LOAD    VDD     VDD  sg13_lv_pmos  w=96u   l=2u    ng=1 as=32.64p  ad=32.64p  ps=192.7u  pd=192.7u  $ matched to XMLP
+XMLP    DP      LOAD    VDD     VDD  sg13_lv_pmos  w=192u  l=2u    ng=1 as=65.28p  ad=65.28p  ps=384.7u  pd=384.7u  $ In to 240 uA, saturated at 0.38 V
+XMLN    DN      LOAD    VDD     VDD  sg13_lv_pmos  w=192u  l=2u    ng=1 as=65.28p  ad=65.28p  ps=384.7u  pd=384.7u  $ matched to XMLP
 
 * XRD sets the error gain at DP and carries no current at balance.
-XRD     DP      DN      VSS          rppd          w=2u    l=61.6u                                                     $ 8 kOhm, loop gain against offset
+XRD     DP      DN      VSS          rppd          w=2u    l=30.8u                                                     $ 4 kOhm, halved with k doubled
 
 * ----------------------------------------------------------------------
 * Drain servo

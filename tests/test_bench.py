@@ -43,6 +43,41 @@ def test_search_refuses_a_falling_edge():
         bench.search_code(edge_of)
 
 
+@pytest.mark.parametrize("start", [3.0e6, 3.3e6, 3.62e6, 3.9e6, 4.5e6, 5.2e6])
+@pytest.mark.parametrize("step", [1.034, 1.030, 1.038])
+def test_walk_finds_the_nearest_code(start, step):
+    edges = start * step ** np.arange(16)
+    edge_of, calls = counted(edges)
+    code, found = bench.walk_code(edge_of, 8, edges[8])
+    assert code == response.nearest_code(edges, bench.TARGET_EDGE_HZ)
+    assert 8 not in calls and len(calls) == len(set(calls))
+    assert found[code] == edges[code]
+
+
+def test_walk_costs_two_runs_on_even_steps():
+    edges = 3.7e6 * 1.034 ** np.arange(16)
+    edge_of, calls = counted(edges)
+    code, _ = bench.walk_code(edge_of, 8, edges[8])
+    assert code == 4 and len(calls) <= 2
+
+
+def test_walk_from_a_bad_guess_walks_to_the_bracket():
+    # steps twice the assumed size, so the guess overshoots by four codes
+    edges = 3.2e6 * 1.07 ** np.arange(16)
+    edge_of, _ = counted(edges)
+    assert bench.walk_code(edge_of, 8, edges[8])[0] == response.nearest_code(edges, bench.TARGET_EDGE_HZ)
+    edges = 5.5e6 * 1.07 ** np.arange(16)
+    edge_of, _ = counted(edges)
+    assert bench.walk_code(edge_of, 8, edges[8])[0] == 0
+
+
+def test_walk_refuses_a_falling_edge():
+    edges = 3.9e6 * 1.034 ** np.arange(16)[::-1]
+    edge_of, _ = counted(edges)
+    with pytest.raises(MeasurementError):
+        bench.walk_code(edge_of, 8, edges[8])
+
+
 HEADER = """* slow
 .lib /models/cornerMOSlv.lib mos_ss
 .temp -40
