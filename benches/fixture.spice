@@ -12,27 +12,6 @@ Xdut     vdd 0 iinp iinn ioutp ioutn
 +        sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 +        ladder_filter
 
-* Newton finds the whole filter's DC solution only from a start near its
-* operating point, so the main nets get typical values. Without them most
-* runs fall back to a transient operating point and some fail outright.
-* The bias lines get none, because PBIAS moves by 0.24 V over the corners
-* and a typical guess makes the slow corner fail.
-.nodeset v(xdut.vtune)=0.47
-+        v(xdut.xtune.centre)=0.47 v(xdut.xtune.bottom)=0.37
-+        v(xdut.xtune.dp)=0.48 v(xdut.xtune.dn)=0.48
-+        v(xdut.xtune.xreplica.load)=0.5 v(xdut.xtune.xamplifier.first)=0.58
-+        v(iinp)=0.477 v(iinn)=0.477 v(xdut.xcore.n2p)=0.477 v(xdut.xcore.n2n)=0.477
-+        v(xdut.xcore.n3p)=0.477 v(xdut.xcore.n3n)=0.477
-+        v(xdut.xcore.xi1.xavg.sum)=0.51 v(xdut.xcore.xi1.xcm.gain)=0.70
-+        v(xdut.xcore.xi1.xcm.sense)=0.70 v(xdut.xcore.xi1.xcm.reference)=0.70
-+        v(xdut.xcore.xi1.xcm.mirror)=0.26 v(xdut.xcore.xi1.xcm.cascode)=0.52
-+        v(xdut.xcore.xi2.xavg.sum)=0.51 v(xdut.xcore.xi2.xcm.gain)=0.70
-+        v(xdut.xcore.xi2.xcm.sense)=0.70 v(xdut.xcore.xi2.xcm.reference)=0.70
-+        v(xdut.xcore.xi2.xcm.mirror)=0.26 v(xdut.xcore.xi2.xcm.cascode)=0.52
-+        v(xdut.xcore.xi3.xavg.sum)=0.51 v(xdut.xcore.xi3.xcm.gain)=0.70
-+        v(xdut.xcore.xi3.xcm.sense)=0.70 v(xdut.xcore.xi3.xcm.reference)=0.70
-+        v(xdut.xcore.xi3.xcm.mirror)=0.26 v(xdut.xcore.xi3.xcm.cascode)=0.52
-
 * ----------------------------------------------------------------------
 * Source, 1 MOhm and 0.25 pF per side
 * ----------------------------------------------------------------------

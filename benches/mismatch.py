@@ -23,7 +23,7 @@ Iin      iinn     iinp     dc 0 ac 0.5
 .control
 op
 wrdata op.txt {offsets} 1e6*(i(vsensep)-i(vsensen))
-ac dec 60 10k 100meg
+ac dec 240 10k 100meg
 let gain = db(i(vsensep) - i(vsensen))
 wrdata ac.txt gain
 .endc

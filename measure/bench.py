@@ -42,6 +42,7 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise MeasurementError(f"{path}: no such file")
+        self.seeds = {}
 
     def models(self, temp, vdd):
         """The header with its temperature and supply replaced."""
@@ -68,21 +69,42 @@ class Corner:
             "",
         ])
 
-    def solve(self, title, body, temp, vdd, code, name, outputs):
+    def solve(self, title, body, temp, vdd, code, name, outputs, supply="{vdd}"):
         """Run a deck on a DC operating point; return its wrdata tables and its folder.
 
-        Newton starts from the fixture's typical nodesets. Where that finds no
-        DC solution, the die is powered up in a transient, every node is
-        seeded with its settled voltage, and the deck runs again.
+        Newton starts from the settled state of a power-up transient of the
+        same die at the same temperature and supply, with every node seeded.
+        The first code run at a condition is powered up; later codes start
+        from its state, and one that still finds no DC solution is powered
+        up at its own code.
         """
         folder = self.folder / name
-        deck = self.deck(title, body, temp, vdd, code)
+        key = (temp, vdd)
+        if key not in self.seeds:
+            self.seeds[key] = settled_nodeset(self, temp, vdd, code, folder)
         try:
+            deck = self.deck(title, body, temp, vdd, code, supply, self.seeds[key])
             return ngspice.run(deck, folder, name, outputs), folder
         except ngspice.OperatingPointError:
-            seed = settled_nodeset(self, temp, vdd, code, folder)
-            deck = self.deck(title, body, temp, vdd, code, nodeset=seed)
+            self.seeds[key] = settled_nodeset(self, temp, vdd, code, folder)
+            deck = self.deck(title, body, temp, vdd, code, supply, self.seeds[key])
             return ngspice.run(deck, folder, name, outputs), folder
+
+    def core_net(self, integrator, net):
+        """Name of a net inside integrator_cN or _lN (xcm.gain), schematic or extracted.
+
+        An extracted integrator is flat, and its inner nets are named with
+        underscores for the hierarchy (xcm_gain).
+        """
+        text = self.netlist.read_text().lower()
+        match = re.search(rf"^\.subckt\s+{integrator}\b(.*?)^\.ends", text, re.M | re.S)
+        if not match:
+            raise MeasurementError(f"{self.netlist}: no subcircuit {integrator}")
+        instance = {"integrator_c1": "xi1", "integrator_l2": "xi2", "integrator_c3": "xi3"}[integrator]
+        flat = net.replace(".", "_")
+        if re.search(rf"\b{flat}\b", match.group(1)):
+            return f"xdut.xcore.{instance}.{flat}"
+        return f"xdut.xcore.{instance}.{net}"
 
 
 # The power-up transient of the start-up bench settles within 20 us at
@@ -112,7 +134,7 @@ AC_BODY = """
 Iin      iinn     iinp     dc 0 ac 0.5
 .save i(vsensep) i(vsensen)
 .control
-ac dec 60 10k 100meg
+ac dec 240 10k 100meg
 let gain = db(i(vsensep) - i(vsensen))
 wrdata ac.txt gain
 .endc

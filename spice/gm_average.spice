@@ -5,10 +5,12 @@
 .subckt gm_average VDD VSS INP INN AVG NBIAS PBIAS VREF
 
 * averaging pair
-* same size as a unit pair copy, IC 10 at typical
-XMA1  SUM   INP    VSS   VSS  sg13_lv_nmos  w=1u   l=1u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-* same size as a unit pair copy, IC 10 at typical
-XMA2  SUM   INN    VSS   VSS  sg13_lv_nmos  w=1u   l=1u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
+* two halves, like a unit pair copy, IC 10 at typical
+XMA1A SUM   INP    VSS   VSS  sg13_lv_nmos  w=0.5u l=1u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
+XMA1B SUM   INP    VSS   VSS  sg13_lv_nmos  w=0.5u l=1u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
+* two halves, other phase
+XMA2A SUM   INN    VSS   VSS  sg13_lv_nmos  w=0.5u l=1u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
+XMA2B SUM   INN    VSS   VSS  sg13_lv_nmos  w=0.5u l=1u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
 
 * mirror diode
 * twice a unit average source, IC 8 at typical, L for gds and flicker noise

@@ -5,10 +5,15 @@
 .subckt gm_output VDD VSS INP INN AVG OUTP OUTN wn=1u lenn=1u wp=10u lenp=2u
 
 * pair copy
-* unit 1u/1u gives G at VTUNE, scaled by wn for fractional outputs
-XMP  OUTP  INP  VSS  VSS  sg13_lv_nmos  w={wn}  l={lenn}  ng=1  as={wn*0.34u}  ad={wn*0.34u}  ps={2*(wn+0.34u)}  pd={2*(wn+0.34u)}
-* unit 1u/1u gives G at VTUNE, scaled by wn for fractional outputs
-XMN  OUTN  INN  VSS  VSS  sg13_lv_nmos  w={wn}  l={lenn}  ng=1  as={wn*0.34u}  ad={wn*0.34u}  ps={2*(wn+0.34u)}  pd={2*(wn+0.34u)}
+* Each copy is drawn as two halves in common centroid, and the replica
+* is built of the same halves, so that the narrow-width drift of G over
+* temperature is tracked.
+* half of a unit 1u/1u, scaled by wn for fractional outputs
+XMPA  OUTP  INP  VSS  VSS  sg13_lv_nmos  w={wn/2}  l={lenn}  ng=1  as={wn*0.17u}  ad={wn*0.17u}  ps={wn+0.68u}  pd={wn+0.68u}
+XMPB  OUTP  INP  VSS  VSS  sg13_lv_nmos  w={wn/2}  l={lenn}  ng=1  as={wn*0.17u}  ad={wn*0.17u}  ps={wn+0.68u}  pd={wn+0.68u}
+* half of a unit, other phase
+XMNA  OUTN  INN  VSS  VSS  sg13_lv_nmos  w={wn/2}  l={lenn}  ng=1  as={wn*0.17u}  ad={wn*0.17u}  ps={wn+0.68u}  pd={wn+0.68u}
+XMNB  OUTN  INN  VSS  VSS  sg13_lv_nmos  w={wn/2}  l={lenn}  ng=1  as={wn*0.17u}  ad={wn*0.17u}  ps={wn+0.68u}  pd={wn+0.68u}
 
 * average sources
 * half the averaging diode, scaled by wp with the pair copy

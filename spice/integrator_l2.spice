@@ -22,25 +22,25 @@ XT21  VDD  VSS  N2P  N2N  AVG2  N1P  N1N  gm_output  wn=1.31u   wp=13.04u
 XT23  VDD  VSS  N2P  N2N  AVG2  N3N  N3P  gm_output  wn=1.31u   wp=13.04u
 
 * loss cancellation, wired across onto node 2
-* Five 1 um segments in series make a 0.07 unit copy, which would otherwise
+* Five 1 um segments in series make a 0.058 unit copy, which would otherwise
 * be narrower than the minimum width. Short segments keep the threshold of
 * the pair copies, so the cancelled conductance tracks G over the corners.
-* 0.35u/5u in 1 um segments, cancels the output conductance on node 2
-XLP1  N2N  N2P   LP1  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
-XLP2  LP1  N2P   LP2  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
-XLP3  LP2  N2P   LP3  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
-XLP4  LP3  N2P   LP4  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
-XLP5  LP4  N2P   VSS  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
-* 0.35u/5u in 1 um segments, other side
-XLN1  N2P  N2N   LN1  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
-XLN2  LN1  N2N   LN2  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
-XLN3  LN2  N2N   LN3  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
-XLN4  LN3  N2N   LN4  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
-XLN5  LN4  N2N   VSS  VSS  sg13_lv_nmos  w=0.35u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
-* matched to the stack's current, which falls short of 0.07 unit
-XLSP  N2N  AVG2  VDD  VDD  sg13_lv_pmos  w=0.54u l=2u  ng=1  as=0.184p  ad=0.184p  ps=1.76u  pd=1.76u
+* 0.29u/5u in 1 um segments, cancels the output conductance on node 2
+XLP1  N2N  N2P   LP1  VSS  sg13_lv_nmos  w=0.29u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+XLP2  LP1  N2P   LP2  VSS  sg13_lv_nmos  w=0.29u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+XLP3  LP2  N2P   LP3  VSS  sg13_lv_nmos  w=0.29u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+XLP4  LP3  N2P   LP4  VSS  sg13_lv_nmos  w=0.29u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+XLP5  LP4  N2P   VSS  VSS  sg13_lv_nmos  w=0.29u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+* 0.29u/5u in 1 um segments, other side
+XLN1  N2P  N2N   LN1  VSS  sg13_lv_nmos  w=0.29u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+XLN2  LN1  N2N   LN2  VSS  sg13_lv_nmos  w=0.29u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+XLN3  LN2  N2N   LN3  VSS  sg13_lv_nmos  w=0.29u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+XLN4  LN3  N2N   LN4  VSS  sg13_lv_nmos  w=0.29u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+XLN5  LN4  N2N   VSS  VSS  sg13_lv_nmos  w=0.29u l=1u  ng=1  as=0.119p  ad=0.119p  ps=1.38u  pd=1.38u
+* matched to the stack's current, which falls short of its W/L
+XLSP  N2N  AVG2  VDD  VDD  sg13_lv_pmos  w=0.445u l=2u ng=1  as=0.151p  ad=0.151p  ps=1.58u  pd=1.58u
 * matched to the stack's current
-XLSN  N2P  AVG2  VDD  VDD  sg13_lv_pmos  w=0.54u l=2u  ng=1  as=0.184p  ad=0.184p  ps=1.76u  pd=1.76u
+XLSN  N2P  AVG2  VDD  VDD  sg13_lv_pmos  w=0.445u l=2u ng=1  as=0.151p  ad=0.151p  ps=1.58u  pd=1.58u
 
 * common-mode loop
 XCM   VDD  VSS  N2P  N2N  VREF  NBIAS  cm_feedback

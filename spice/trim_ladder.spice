@@ -19,40 +19,41 @@ XMT2    TOP     PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p
 * from a calibration at typical that also takes out the replica's
 * departure from square law, so they are not an exact geometric series.
 * Every step segment was then shortened by 3 %, because the filter's edge
-* steps run up to 0.1 % wider than the replica's G steps at ff.
+* steps run up to 0.1 % wider than the replica's G steps at ff, and by
+* 2 % more for a largest step of 3.4 % or less at every corner.
 * TOP and BOTTOM are the taps of code 0.
-XRP0    TOP     TP1     VSS          rppd          w=2u    l=2.01u                                                     $ step segment
-XRP1    TP1     TP2     VSS          rppd          w=2u    l=1.95u                                                     $ step segment
-XRP2    TP2     TP3     VSS          rppd          w=2u    l=1.90u                                                     $ step segment
-XRP3    TP3     TP4     VSS          rppd          w=2u    l=1.84u                                                     $ step segment
-XRP4    TP4     TP5     VSS          rppd          w=2u    l=1.78u                                                     $ step segment
-XRP5    TP5     TP6     VSS          rppd          w=2u    l=1.73u                                                     $ step segment
-XRP6    TP6     TP7     VSS          rppd          w=2u    l=1.68u                                                     $ step segment
-XRP7    TP7     TP8     VSS          rppd          w=2u    l=1.62u                                                     $ step segment
-XRP8    TP8     TP9     VSS          rppd          w=2u    l=1.56u                                                     $ step segment
-XRP9    TP9     TP10    VSS          rppd          w=2u    l=1.51u                                                     $ step segment
-XRP10   TP10    TP11    VSS          rppd          w=2u    l=1.45u                                                     $ step segment
-XRP11   TP11    TP12    VSS          rppd          w=2u    l=1.40u                                                     $ step segment
-XRP12   TP12    TP13    VSS          rppd          w=2u    l=1.35u                                                     $ step segment
-XRP13   TP13    TP14    VSS          rppd          w=2u    l=1.30u                                                     $ step segment
-XRP14   TP14    TP15    VSS          rppd          w=2u    l=1.24u                                                     $ step segment
+XRP0    TOP     TP1     VSS          rppd          w=2u    l=1.97u                                                     $ step segment
+XRP1    TP1     TP2     VSS          rppd          w=2u    l=1.91u                                                     $ step segment
+XRP2    TP2     TP3     VSS          rppd          w=2u    l=1.86u                                                     $ step segment
+XRP3    TP3     TP4     VSS          rppd          w=2u    l=1.80u                                                     $ step segment
+XRP4    TP4     TP5     VSS          rppd          w=2u    l=1.74u                                                     $ step segment
+XRP5    TP5     TP6     VSS          rppd          w=2u    l=1.70u                                                     $ step segment
+XRP6    TP6     TP7     VSS          rppd          w=2u    l=1.65u                                                     $ step segment
+XRP7    TP7     TP8     VSS          rppd          w=2u    l=1.59u                                                     $ step segment
+XRP8    TP8     TP9     VSS          rppd          w=2u    l=1.53u                                                     $ step segment
+XRP9    TP9     TP10    VSS          rppd          w=2u    l=1.48u                                                     $ step segment
+XRP10   TP10    TP11    VSS          rppd          w=2u    l=1.42u                                                     $ step segment
+XRP11   TP11    TP12    VSS          rppd          w=2u    l=1.37u                                                     $ step segment
+XRP12   TP12    TP13    VSS          rppd          w=2u    l=1.32u                                                     $ step segment
+XRP13   TP13    TP14    VSS          rppd          w=2u    l=1.27u                                                     $ step segment
+XRP14   TP14    TP15    VSS          rppd          w=2u    l=1.22u                                                     $ step segment
 XRPC    TP15    CENTRE  VSS          rppd          w=2u    l=45.79u                                                    $ half of the code 15 span
 XRNC    CENTRE  TN15    VSS          rppd          w=2u    l=45.79u                                                    $ half of the code 15 span
-XRN14   TN15    TN14    VSS          rppd          w=2u    l=1.24u                                                     $ step segment
-XRN13   TN14    TN13    VSS          rppd          w=2u    l=1.30u                                                     $ step segment
-XRN12   TN13    TN12    VSS          rppd          w=2u    l=1.35u                                                     $ step segment
-XRN11   TN12    TN11    VSS          rppd          w=2u    l=1.40u                                                     $ step segment
-XRN10   TN11    TN10    VSS          rppd          w=2u    l=1.45u                                                     $ step segment
-XRN9    TN10    TN9     VSS          rppd          w=2u    l=1.51u                                                     $ step segment
-XRN8    TN9     TN8     VSS          rppd          w=2u    l=1.56u                                                     $ step segment
-XRN7    TN8     TN7     VSS          rppd          w=2u    l=1.62u                                                     $ step segment
-XRN6    TN7     TN6     VSS          rppd          w=2u    l=1.68u                                                     $ step segment
-XRN5    TN6     TN5     VSS          rppd          w=2u    l=1.73u                                                     $ step segment
-XRN4    TN5     TN4     VSS          rppd          w=2u    l=1.78u                                                     $ step segment
-XRN3    TN4     TN3     VSS          rppd          w=2u    l=1.84u                                                     $ step segment
-XRN2    TN3     TN2     VSS          rppd          w=2u    l=1.90u                                                     $ step segment
-XRN1    TN2     TN1     VSS          rppd          w=2u    l=1.95u                                                     $ step segment
-XRN0    TN1     BOTTOM  VSS          rppd          w=2u    l=2.01u                                                     $ step segment
+XRN14   TN15    TN14    VSS          rppd          w=2u    l=1.22u                                                     $ step segment
+XRN13   TN14    TN13    VSS          rppd          w=2u    l=1.27u                                                     $ step segment
+XRN12   TN13    TN12    VSS          rppd          w=2u    l=1.32u                                                     $ step segment
+XRN11   TN12    TN11    VSS          rppd          w=2u    l=1.37u                                                     $ step segment
+XRN10   TN11    TN10    VSS          rppd          w=2u    l=1.42u                                                     $ step segment
+XRN9    TN10    TN9     VSS          rppd          w=2u    l=1.48u                                                     $ step segment
+XRN8    TN9     TN8     VSS          rppd          w=2u    l=1.53u                                                     $ step segment
+XRN7    TN8     TN7     VSS          rppd          w=2u    l=1.59u                                                     $ step segment
+XRN6    TN7     TN6     VSS          rppd          w=2u    l=1.65u                                                     $ step segment
+XRN5    TN6     TN5     VSS          rppd          w=2u    l=1.70u                                                     $ step segment
+XRN4    TN5     TN4     VSS          rppd          w=2u    l=1.74u                                                     $ step segment
+XRN3    TN4     TN3     VSS          rppd          w=2u    l=1.80u                                                     $ step segment
+XRN2    TN3     TN2     VSS          rppd          w=2u    l=1.86u                                                     $ step segment
+XRN1    TN2     TN1     VSS          rppd          w=2u    l=1.91u                                                     $ step segment
+XRN0    TN1     BOTTOM  VSS          rppd          w=2u    l=1.97u                                                     $ step segment
 
 * ----------------------------------------------------------------------
 * Select inverters

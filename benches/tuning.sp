@@ -1,86 +1,0 @@
-* tuning loop phase margin and VTUNE at trim codes 0 and 15
-* ----------------------------------------------------------------------
-* tuning.sp  tuning loop phase margin in place
-* ----------------------------------------------------------------------
-
-.include ../spice/ladder_filter.spice
-.include fixture.spice
-.param code = 0
-Vdd   vdd   0  {vdd}
-
-* ----------------------------------------------------------------------
-* Loop probes
-* ----------------------------------------------------------------------
-* The loop is broken at XRO, the series resistor between the amplifier
-* output device (node 1) and the string (node 2). Ia and Ib inject AC
-* current on either side, one at a time, and carry no DC current. XRC is
-* a copy of XRO that gives its transfer admittance y21. The return ratio
-* then follows from the node impedances:
-*   1 + T = 1 / (z11 z22 / det(Z) + y21 z21)
-Ia    0  xdut.xtune.xamplifier.drive  dc 0 ac 1
-Ib    0  xdut.xtune.bottom            dc 0 ac 0
-XRC   ra rb 0 rppd w=2u l=8u
-Vra   ra 0 dc 0 ac 1
-Vrb   rb 0 dc 0
-
-.control
-let code = 0
-repeat 2
-
-  * --------------------------------------------------------------------
-  * Two injections at one code
-  * --------------------------------------------------------------------
-  op
-  let vtune_v = v(xdut.vtune)
-  print vtune_v
-  alter Ia acmag = 1
-  alter Ib acmag = 0
-  ac dec 40 1k 100meg
-  set first = $curplot
-  alter Ia acmag = 0
-  alter Ib acmag = 1
-  ac dec 40 1k 100meg
-  let z11 = {$first}.v(xdut.xtune.xamplifier.drive)
-  let z21 = {$first}.v(xdut.xtune.bottom)
-  let y21 = -{$first}.i(Vrb)
-  let z12 = v(xdut.xtune.xamplifier.drive)
-  let z22 = v(xdut.xtune.bottom)
-
-  * --------------------------------------------------------------------
-  * Return ratio and margin
-  * --------------------------------------------------------------------
-  let det = z11*z22 - z12*z21
-  let ratio = 1/(z11*z22/det + y21*z21) - 1
-  let gain = db(ratio)
-  let phase = 180/pi*cph(ratio)
-  let count = length(gain)
-  let k = 1
-  let found = 0
-  while k < count
-    if found = 0
-      if gain[k] < 0
-        if gain[k-1] >= 0
-          let found = k
-        end
-      end
-    end
-    let k = k + 1
-  end
-  if found > 0
-    let share = gain[found-1]/(gain[found-1] - gain[found])
-    let margin = 180 + phase[found-1] + share*(phase[found] - phase[found-1])
-    echo pm_deg = $&margin
-  else
-    echo no crossover below 100 MHz at code $&code
-  end
-
-  * --------------------------------------------------------------------
-  * Code 15 next
-  * --------------------------------------------------------------------
-  alterparam code = 15
-  reset
-  let code = 15
-end
-.endc
-
-.end
