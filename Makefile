@@ -7,7 +7,7 @@ PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/ladder_filter.toml
 TYPICAL     := ac noise thd power function
 
-.PHONY: all venv typical plots test signoff device-data clean
+.PHONY: all venv typical plots test signoff device-data layout layout-plots crossings clean
 
 all: typical plots
 
@@ -33,6 +33,20 @@ plots: venv
 
 device-data: venv
 	$(PYTHON) sizing/device_data.py
+
+layout-plots: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r scripts/plot_layout.py
+
+# each block's shortest bench at the crossings, outside CI
+crossings: venv
+	$(PYTHON) scripts/crossings.py doc/crossings.rst
+
+# ----------------------------------------------------------------------
+# Layout of the filter core
+# ----------------------------------------------------------------------
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b \
+	    -rm $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/pymacros/autorun.lym -r layout/core.py
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

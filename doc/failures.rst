@@ -242,3 +242,82 @@ fallback, with or without the nodesets, which the sign-off tool notes. A
 nodeset on PBIAS at its typical value made the slow corner fail outright,
 so the bias lines have none. The cause at the slow corner is not found yet
 and the item is open.
+
+4.2 Transient operating point at the slow corner
+------------------------------------------------
+
+At ss, -40 C and 1.08 V the direct Newton solution failed from the
+fixture's typical nodesets in every run, gmin stepping stopped on a
+singular matrix at an internal node of the 700 um compensation resistor,
+and source stepping failed as well. ngspice then took its 10 us transient
+operating point, which had not settled: mismatch dies read node offsets of
+5 to 19 mV, and two of them 281 and 349 mV, where a 80 us power-up of the
+same die settles within 2 mV. Some trim runs at 27 C with ss models and one
+psrr sample at tt fell back the same way. The benches now power the die up
+in a 50 us transient, seed every node with its settled voltage, and let
+Newton find the DC solution from there. A run that still falls back is an
+error. The fixture carries no nodesets any more.
+
+4.3 Trim steps read on a coarse grid
+------------------------------------
+
+With 60 points a decade the grid ratio (3.9 %) is larger than a trim step,
+and the edge interpolated between grid points rippled by about 0.15 % from
+code to code, in a pattern that moved with the corner. The largest step at
+the fast corner read 3.44 % where the steps lie between 3.24 % and 3.30 %.
+The AC sweeps of the edge use 240 points a decade.
+
+5 Mismatch
+==========
+
+5.1 Edge spread and node offsets
+--------------------------------
+
+Thirty dies at tt with the reset code gave an untrimmed edge sigma of 2.5 %
+and node common-mode offsets up to 12.9 mV. Switching mismatch off group by
+group showed the common-mode loops at 1.7 % of edge sigma, the replica at
+1.4 % and the signal path at 0.7 %. In the loops the DDA, the PMOS load and
+copy ratio and the NMOS mirror ratio each gave 1.4 to 1.9 mV of offset. The
+DDA devices are now 4 um by 4 um, the loads and copies 4 um long, the NMOS
+mirror 32 um by 16 um in eight fingers, and the replica has 32 half-width
+copies a side with reference units of 8 um by 4 um.
+
+5.2 Fingered replica loads
+--------------------------
+
+Splitting the 192 um replica loads into twelve fingers made the tuning loop
+read a phase margin of -174 degrees and the trim steps jump between -18 %
+and +24 %. The loads are single 192 um devices, as the 96 um ones were.
+
+5.3 Longer loads cost phase
+---------------------------
+
+Loads and copies 8 um long cut the node offset at the slow corner from
+5.2 mV to 4.7 mV but dropped the common-mode loop margin at the fast corner
+to 41.5 degrees, because the sense node's capacitance doubles. A 6 um by
+6 um DDA added enough node capacitance to use up the trim range at the slow
+corner. Both were dropped, and the mirror was enlarged instead, which sits
+on the reference side.
+
+5.4 Standing common-mode current at node 2
+------------------------------------------
+
+A die at ss, -40 C, 1.08 V read 13 mV of node-2 offset, because its loop
+had run out of range. Every output's average sources carried 0.3 uA more
+than its pair copy, since the averaging diode carries 2 % more than the
+averaging pair (the servo's return currents) and narrow copies draw less
+than their share. Node 2 gathers three such outputs and the cancellation
+stack, about 0.9 uA a side, against 1.6 uA of injector current at that
+corner. The source widths are now set from the pair copies' currents, and
+the node-2 injectors keep 1.2 uA at the slow corner.
+
+5.5 Pair halves against a full-width replica
+--------------------------------------------
+
+Drawing each pair copy as two halves of half width for the common centroid
+moved G at ss and -40 C by 7.5 % against the full-width replica, because
+narrow devices drift differently over temperature. The replica is now made
+of the same halves (32 of 0.5 um a side), and the schematics list the
+halves as drawn. The node-2 cancellation was re-centred for the halves
+(0.29 um segments), which brought the slow corner's ripple from 0.49 dB
+back to 0.39 dB.

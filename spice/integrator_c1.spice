@@ -28,9 +28,9 @@ XT12  VDD  VSS  N1P  N1N  AVG1  N2N  N2P  gm_output  wn=0.75u   wp=7.13u
 XCM   VDD  VSS  N1P  N1N  VREF  NBIAS  cm_feedback
 
 * node 1 capacitors
-* 3.19 pF per side less 0.30 pF of source and device parasitics
-XC1P  N1P  VSS  cap_cmim  w=43.85u  l=43.85u
-* 3.19 pF per side less 0.30 pF of source and device parasitics
-XC1N  N1N  VSS  cap_cmim  w=43.85u  l=43.85u
+* 2.64 pF, 3.19 pF per side with the source and the extracted wiring
+XC1P  N1P  VSS  cap_cmim  w=41.94u  l=41.94u
+* 2.64 pF, 3.19 pF per side with the source and the extracted wiring
+XC1N  N1N  VSS  cap_cmim  w=41.94u  l=41.94u
 
 .ends integrator_c1

@@ -31,15 +31,15 @@ XOB   VDD  VSS  N3P  N3N  AVG3  IOUTN  IOUTP  gm_output  wn=0.992u  wp=9.99u
 XCM   VDD  VSS  N3P  N3N  VREF  NBIAS  cm_feedback
 
 * node 3 capacitors
-* 3.19 pF per side less 0.07 pF of device parasitics
-XC3P  N3P  VSS  cap_cmim  w=45.58u  l=45.58u
-* 3.19 pF per side less 0.07 pF of device parasitics
-XC3N  N3N  VSS  cap_cmim  w=45.58u  l=45.58u
+* 2.85 pF, 3.19 pF per side with the extracted devices and wiring
+XC3P  N3P  VSS  cap_cmim  w=43.60u  l=43.60u
+* 2.85 pF, 3.19 pF per side with the extracted devices and wiring
+XC3N  N3N  VSS  cap_cmim  w=43.60u  l=43.60u
 
 * C2 between nodes 1 and 3
-* 0.191 unit, 0.470 pF
-XCFP  N1P  N3P  cap_cmim  w=17.65u  l=17.65u
-* 0.191 unit, 0.470 pF
-XCFN  N1N  N3N  cap_cmim  w=17.65u  l=17.65u
+* 0.191 unit, 0.427 pF
+XCFP  N1P  N3P  cap_cmim  w=16.88u  l=16.88u
+* 0.191 unit, 0.427 pF
+XCFN  N1N  N3N  cap_cmim  w=16.88u  l=16.88u
 
 .ends integrator_c3
