@@ -24,7 +24,7 @@ $(VENV)/.installed: requirements.txt
 # ----------------------------------------------------------------------
 # Filter at the typical corner
 # ----------------------------------------------------------------------
-typical: venv
+typical: venv layout
 	@for bench in $(TYPICAL); do signoff sim $(CONFIG) $$bench --corner tt > /dev/null || exit 1; \
 	    cat build/signoff/ladder_filter.sim.$$bench/spec/table.md; done
 
@@ -38,7 +38,7 @@ layout-plots: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r scripts/plot_layout.py
 
 # each block's shortest bench at the crossings, outside CI
-crossings: venv
+crossings: venv layout
 	$(PYTHON) scripts/crossings.py doc/crossings.rst
 
 # ----------------------------------------------------------------------
@@ -54,7 +54,7 @@ layout:
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	signoff run $(CONFIG)
 
 clean:

@@ -105,61 +105,132 @@ gives the reason for every size beside the device.
    * - Block
      - Design
    * - gm_output
-     - NMOS pair copy 1 um by 1 um, two PMOS average sources 10 um by 2 um.
-       Fractional outputs scale the widths.
+     - NMOS pair copy 1 um by 1 um, drawn and simulated as two halves of
+       0.5 um, and two PMOS average sources 10 um by 2 um. Fractional
+       outputs scale the pair width, and each output's source width is set
+       so that its sources carry its pair copy's current at typical.
    * - gm_average
-     - averaging pair like the pair copies into a PMOS diode of two units.
-       The diode closes through a 100 kOhm rppd, and a weak-inversion servo
-       (40 um pair in 4 um fingers, 10 uA tail) holds the pair's drain at
-       VREF.
+     - averaging pair like the pair copies, in halves, into a PMOS diode of
+       two units. The diode closes through a 100 kOhm rppd, and a
+       weak-inversion servo (40 um pair in 4 um fingers, 10 uA tail) holds
+       the pair's drain at VREF.
    * - integrator_c1, _l2, _c3
-     - node capacitors (total with parasitics): node 1 3.19 pF, node 2
-       2.38 pF, node 3 3.19 pF per side, C2 0.470 pF per side. Rs and RL
-       are 0.884 and 0.896 units, and the node-2 cancellation is 0.07 unit
-       made of five 1 um segments in series.
+     - node capacitors 41.94 um, 37.44 um and 43.60 um square (2.64 pF,
+       2.10 pF and 2.85 pF per side), C2 16.88 um square (0.427 pF), centred
+       on the extracted edge. Rs and RL are 0.884 and 0.896 units, and the
+       node-2 cancellation is five 0.29 um by 1 um segments in series.
    * - cm_feedback
-     - tailless differential-difference pair of four 1 um by 1 um NMOS with
-       diode loads, a gain stage of 1/8 copies with PMOS cascodes and a
-       cascoded NMOS mirror, 4 um by 2 um PMOS injectors, and two NBIAS
-       unit sinks in series on each node (2.5 uA). The compensation is
-       91 kOhm and 3.75 pF, a zero at 470 kHz. The DC loop transconductance
-       is 5 to 6 mS and each loop draws about 51 uA.
+     - tailless differential-difference pair of four 4 um by 4 um NMOS with
+       diode loads of eight 4 um by 4 um fingers, a gain stage of 1/8
+       copies with PMOS cascodes and a cascoded NMOS mirror of 32 um by
+       16 um, 4 um by 2 um PMOS injectors, and two NBIAS unit sinks in
+       series on each node. The compensation is 91 kOhm and 3.75 pF.
    * - bias_generator
      - beta multiplier of ratio 4 built from unit devices with a 24.7 kOhm
-       rppd resistor, and a start-up branch that draws 75 to 117 nA once
-       the generator runs. NBIAS and PBIAS give 5 uA in a unit device (NMOS
-       1 um by 2 um, PMOS 4 um by 2 um) at typical, 3.1 uA at slow and
-       7.7 uA at fast.
+       rppd resistor, and a start-up branch. NBIAS and PBIAS give 5 uA in a
+       unit device (NMOS 1 um by 2 um, PMOS 4 um by 2 um) at typical.
    * - trim_ladder
-     - rppd string, 2 um wide, carrying 10 uA, with 16 symmetric tap pairs
-       sensed through 2 um transmission gates.
+     - rppd string, 2 um wide, carrying I_T from two 8 um by 4 um PBIAS
+       devices, with 16 symmetric tap pairs sensed through 2 um
+       transmission gates. Steps are 3.16 % to 3.29 % at every corner.
    * - tuning_replica
-     - eight 1 um by 1 um pair copies on each side, compared with 16 PBIAS
-       units of reference current. Two detectors pull the amplifier out of
-       a latched state.
+     - 32 half-width pair copies on each side, compared with 32 PBIAS units
+       of 8 um by 4 um. The error gain is a 4 kOhm rppd. Two detectors pull
+       the amplifier out of a latched state.
    * - tuning_amplifier
      - two-stage Miller amplifier with a weak-inversion input pair. The
        filtered tuning voltage leaves through 155 kOhm and 6 pF.
 
-5 Open items
+5 Mismatch
+==========
+
+Every die of the mismatch bench is trimmed once at 27 C and 1.2 V with its
+corner's process and passives, and judged at the corner's supply and
+temperature. The code is predicted from the edge at reset code 8 with a
+step of 3.4 % and checked against its neighbour. The table below compares
+the landed circuit (schematic, 30 dies at tt, ``signoff sim`` of the
+mismatch bench on commit f5dcdb5's circuit) with the present one (extracted
+core, 30 dies a corner, sign-off run of commit COMMIT).
+
+=============================================  ===============  ===================================
+Figure                                         Landed, tt       Present, tt / slow / fast
+=============================================  ===============  ===================================
+Untrimmed edge at code 8, sigma (%)            2.5              1.57 / 1.65 / 1.47
+Edge after trim (MHz)                          4.14 to 4.27     4.14 to 4.27 / 4.15 to 4.33 / 4.05 to 4.18
+Ripple after trim, largest (dB)                0.49             0.43 / 0.51 / 0.40
+Attenuation after trim, least (dB)             29.6             30.8 / 30.7 / 30.7
+Node common-mode offset, largest (mV)          12.9             5.1 / 4.8 / 5.8
+Output offset, mean and sigma (uA)             n/a, 1.35        0.15, 1.30 / 0.15, 1.42 / 0.16, 1.20
+Output offset, worst (uA)                      2.42             3.50 / 3.72 / 3.27
+=============================================  ===============  ===================================
+
+The untrimmed edge spread was found by switching mismatch off one group of
+devices at a time (schematic, tt). The common-mode loops gave 1.7 % of edge
+sigma, the replica 1.4 % and the signal path 0.7 %. In each loop the DDA,
+the ratio of the PMOS loads to their copies and the NMOS mirror each gave
+1.4 mV to 1.9 mV of node offset. The repairs are listed in section 4. The
+half-width copies that the common centroid needs raised the spread again
+from 1.19 % to 1.57 %, because narrow devices carry a larger width
+mismatch, and the 1.5 % goal is not quite reached.
+
+The DC output offset comes from the pair copies. With the signal path's
+mismatch switched off its sigma falls from 1.16 uA to 0.13 uA, while the
+common-mode loops and the replica add nothing measurable. The pair copies
+are 1 um by 1 um because of G and the pair-length rule (section 2), so it
+stays at about 1.3 uA sigma, 16 % of the 8 uA full scale.
+
+6 Drawn core
 ============
 
-The items below are known and not yet closed. Each figure comes from a
-block simulation on the schematic at the corner named.
+The three integrators are drawn by layout/core.py from the kit's PCells
+(``make layout``). Each holds its transconductor, one cm_feedback cell and
+its node capacitors. The pair copies and the averaging pair of each
+transconductor form one common-centroid NMOS array of halves, the diode and
+every output's average sources are interdigitated in one PMOS row with
+dummies at both ends, the DDA quad is common-centroid, and the two sides of
+each node capacitor sit side by side. The table below gives each cell and
+its own row (sign-off run of its configuration on commit COMMIT, extracted,
+capacitance only).
 
-* The replica's mismatch gives 1.41 % sigma of G (36 samples at typical),
-  or 4.2 % at 3 sigma, against the 2.5 % of the edge budget.
-* The common-mode offset of a node under mismatch has a sigma of 4.5 mV (30
-  samples at typical), about 1.6 % of G for each integrator, which the edge
-  budget does not hold yet.
-* The differential-difference pair reads the differential swing as common
-  mode (square law), so the node common mode falls by 3.1 mV at 80 mV of
-  differential swing. It sets the distortion at -54 to -57 dBc.
+=============  ================  ===========  ===========================
+Cell           Size (um)         Row          tt / slow / fast (MHz)
+=============  ================  ===========  ===========================
+integrator_c1  254.8 by 164.1    node pole    3.16 / 2.63 / 3.84
+integrator_l2  263.1 by 163.2    unity gain   5.35 / 4.70 / 6.29
+integrator_c3  264.2 by 173.0    node pole    2.64 / 2.20 / 3.21
+=============  ================  ===========  ===========================
+
+Extraction adds about 80 fF a side to each node, most of it inside the
+blocks, which put the edge at code 8 about 5 % low. The node capacitors were
+re-centred on the extracted edge, so the reset code gives 4.21 MHz at
+typical. The extracted figures of the filter are in the README.
+
+.. image:: layout_integrator_c1.png
+
+7 Power and area
+================
+
+The repairs of this section raised the power at typical from 0.628 mW to
+0.821 mW (sign-off run of commit COMMIT), against the 1.5 mW limit. Most of
+it is the replica, which now draws twice the current, and its 32 reference
+units. The common-mode loops' larger devices add about 2,900 um2 of gate
+area, and the replica and its references about 1,300 um2. The drawn core is
+0.130 mm2.
+
+8 Open items
+============
+
+The items below are known and not yet closed. Each figure names its source.
+
+* The largest node common-mode offset is 5.8 mV in 90 dies (extracted, fast)
+  against the 5 mV row. Larger devices in the sense path of the loop cut it
+  but cost phase margin (doc/failures.rst 5.3 and 5.6).
+* The common-mode loop margin is 52.2 degrees at the fast corner
+  (extracted), above the 50 degree limit but under the 65 degree goal.
+* At ss with bcs passives, 85 C and 1.08 V the tuning loop loses regulation
+  at code 15 (VTUNE 0.90 V, schematic), a code that such a die is never
+  trimmed to.
 * The wired-across swing at the fast corner exceeds the pair-length rule by
   9 mV (section 3).
-* The loop-3 common-mode crossover at the slow corner is 0.98 MHz, just
-  under the 1 MHz goal.
-* The power is 0.628 mW at typical, above the first budget of 0.55 mW, as
-  the common-mode loops take 153 uA instead of 36 uA. Three attempts to
-  cut it each cost the node offset row (doc/failures.rst, 3.9).
-* cm_feedback has a PBIAS port that it does not use.
+* The differential-difference pair reads the differential swing as common
+  mode (square law), which sets the distortion at -56 to -59 dBc.

@@ -141,3 +141,77 @@ The table below lists the cases that cost margin or run time.
      - The trim lines are static in the function bench, which stands for a
        clock stopped after reset.
      - function.gain_db run time
+
+3 Review of the landed circuit
+==============================
+
+The landed cells and benches were read and re-run from separate decks. The
+cases below came from that review. Figures are from the sign-off run named
+in the design note, on the extracted core with schematic bias and tuning
+loop, unless a case says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - Serious. Thirty dies at tt with the reset code gave an untrimmed
+       edge sigma of about 2.5 % and node offsets up to 12.9 mV.
+     - Partly fixed. Mismatch was switched off group by group to find the
+       contributors (doc/failures.rst 5.1). The DDA devices are 4 um by
+       4 um, the diode loads and copies 4 um long, the NMOS mirror 32 um
+       by 16 um, and the replica has 32 half-width copies a side against
+       reference units of 8 um by 4 um. The untrimmed sigma at tt is now
+       1.57 % against the 1.5 % goal, and the largest node offset 5.8 mV
+       in 90 dies against the 5 mV row, which is listed as unmet.
+     - mismatch bench, rows mismatch_edge and mismatch_cm_offset
+   * - R3-2
+     - Serious. The same dies gave up to about 2.5 uA of DC differential
+       output current with no input.
+     - Stated, not reduced. With the signal path's mismatch switched off
+       the output offset sigma falls from 1.16 uA to 0.13 uA, so the pair
+       copies set it. Their size is fixed by G and by the pair-length rule
+       (1 um by 1 um), so no cheap reduction exists. The average sources
+       now carry their pair copies' current, which removed a standing
+       common-mode current of 0.3 uA an output.
+     - row mismatch_output_offset (printed, no limit)
+   * - R3-3
+     - Minor. The largest trim step at the fast corner was 3.465 %.
+     - Half of it was the 60-point grid of the AC sweep (doc/failures.rst
+       4.3), which now has 240 points a decade. The step segments were
+       also shortened by 2 %. The largest step is 3.29 % at every corner
+       on the extracted core. Trim reaches 4.2 MHz at ss with bcs passives
+       at code 2 and at ff with wcs passives at code 14.
+     - ac.step_pct, make crossings (doc/crossings.rst)
+   * - R3-4
+     - Serious. psrr, tuning and cmfb took their operating point from
+       ngspice's transient fallback at some corners.
+     - Fixed. Newton failed from the fixture's typical nodesets and gmin
+       stepping stopped on a singular matrix, and the 10 us fallback had
+       not settled (doc/failures.rst 4.2). Every command bench now seeds
+       every node from a 50 us power-up of the same die and lets Newton
+       converge from there. A run that still falls back fails. psrr,
+       tuning and cmfb are command benches for this.
+     - measure/ngspice.py raises on a fallback; every bench at every corner
+   * - R3-5
+     - Minor. cm_feedback has an unused PBIAS port.
+     - Fixed. The port is removed.
+     - lvs of the three integrators
+   * - R3-6
+     - Serious. A mismatch row trimmed at its own corner cannot fail at tt.
+     - Fixed. The mismatch bench trims each die once at 27 C and 1.2 V with
+       the corner's process and passives, from its edge at code 8 and one
+       neighbour, and judges it at the corner's supply and temperature at
+       tt, slow and fast. It takes about 6 minutes of CI with the rest of
+       the filter's rows.
+     - mismatch bench, rows mismatch_* at tt, slow and fast
+   * - R3-7
+     - Minor. A swap inside parallel devices vanishes in LVS.
+     - Fixed. tests/faults/centroid_swap.patch exchanges the B halves of
+       XT12's pair copies between the two phases in the common-centroid
+       table of the transconductor, which crosses nets.
+     - lvs of integrator_c1, as a [[fault]] of its configuration

@@ -321,3 +321,21 @@ of the same halves (32 of 0.5 um a side), and the schematics list the
 halves as drawn. The node-2 cancellation was re-centred for the halves
 (0.29 um segments), which brought the slow corner's ripple from 0.49 dB
 back to 0.39 dB.
+
+5.6 Node offset bar of the mismatch dies
+----------------------------------------
+
+On the extracted core the largest node offset is 5.1 mV at tt and 5.8 mV at
+the fast corner in 90 dies, against the 5 mV bar (per-loop sigma 1.3 to
+1.8 mV). Each loop's offset is shared by the DDA (about 1.0 mV), the load
+to copy ratio (0.9 mV) and the NMOS mirror (0.4 mV). Four attempts were run
+on the schematic with the sign-off benches. A 6 um by 6 um DDA used up the
+trim range at the slow corner. Loads and copies 8 um long gave 4.7 mV at
+the slow corner and 41.5 degrees of loop margin at the fast corner. A 5 um
+by 5 um DDA gave 50.7 degrees there. Copies of a quarter of the diode with
+a mirror twice as wide and half the compensation resistor gave 53.9
+degrees, against 55.1 degrees for the present loop, which extraction takes
+to 52.2 degrees. Every device in the sense path adds capacitance at the
+sense node or current in the gain stage, so each cut in offset costs loop
+margin at the fast corner, where it is closest to the 50 degree limit. The
+row stays unmet until the loop's compensation is reworked.

@@ -39,7 +39,7 @@ SIZES = {
     "XSN2": ("nmos",  1.0,  2.0, 1),
 }
 
-ZERO_RESISTOR = {"w": 2.0, "l": 700.0}      # XRZ, length along the body
+ZERO_RESISTOR = {"w": 2.0, "l": 460.0}      # XRZ, length along the body
 ZERO_CAPACITOR = {"w": 50.0, "l": 50.0}     # XCC
 
 # Magic extracts a serpentine as its stripes plus 2 w + ps for each bend,

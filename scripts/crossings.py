@@ -42,10 +42,10 @@ def run(bench):
         figures = next((line.split(":", 1)[1].strip() for line in lines
                         if line.startswith(f"{bench} {corner[0]}")), "")
         missed = [match.group(1) for match in map(ROW.match, lines) if match and match.group(2) == "missed"]
-        if result.returncode != 0 or not figures:
-            status = "bench failed: " + (lines[-1] if lines else "no output")
-        elif missed:
+        if missed:
             status = "missed " + ", ".join(missed)
+        elif result.returncode != 0 or not figures:
+            status = "bench failed: " + (lines[-1] if lines else "no output")
         else:
             status = "met"
         results.append((corner, figures, status))

@@ -66,10 +66,12 @@ XNC2  GAIN           CASCODE        MIRROR_LOW     VSS  sg13_lv_nmos  w=8u     l
 XNM2  MIRROR_LOW     MIRROR         VSS            VSS  sg13_lv_nmos  w=32u    l=16u ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
 
 * lag compensation
-* The zero at 470 kHz flattens the gain stage below the crossover, so the
-* node capacitance sets a crossover of 1 MHz to 3 MHz.
-* 91 kOhm
-XRZ   GAIN           ZERO           VSS            rppd  w=2u  l=700u
+* The zero at 710 kHz flattens the gain stage below the crossover, so the
+* node capacitance sets a crossover of 1 MHz to 3 MHz. Node 2 has the least
+* capacitance and the most loop gain, and sets the resistor: at 91 kOhm its
+* loop crossed at 4 MHz with 47 degrees at ff, -40 C, 1.32 V.
+* 60 kOhm
+XRZ   GAIN           ZERO           VSS            rppd  w=2u  l=460u
 * 3.75 pF
 XCC   ZERO           VDD            cap_cmim       w=50u  l=50u
 

@@ -39,48 +39,65 @@ devices' gates are the nodes, so VTUNE sets their current and with it G.
 
 ## 2 Results
 
-All figures below come from the `signoff run signoff/ladder_filter.toml` that
-`.ci/run` made on a clean clone of commit 8c71d28, on the schematic (transistors with estimated junction areas
-and wire loads, no layout). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
--40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Trim is
-chosen at 27 C and 1.2 V with each corner's process and held at the corner.
-The table lists every row of the specification and three rows of the design.
+All figures below come from the `signoff run signoff/ladder_filter.toml`
+that `.ci/run` made on a clean clone of commit COMMIT. The three integrators
+are drawn and simulated as extracted (capacitance only), and the bias
+generator and tuning loop are schematic. Typical is tt, 1.2 V, 27 C; slow is
+ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs
+passives. Trim is chosen at 27 C and 1.2 V with each corner's process and
+passives and held at the corner. The table lists every row of the
+specification and the rows of the design. Mismatch rows give the worst of
+30 dies at each corner.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Passband edge after trim (MHz) | 3.906 to 4.494 | 4.256 | 4.220 | 4.111 | met, schematic |
-| Edge at reset code 8, untrimmed, 27 C 1.2 V (MHz) | reported | 4.256 | 3.551 | 5.210 | reported |
-| Trim step (%) | 0 to 3.5 | 3.21 to 3.44 | 3.21 to 3.44 | 3.26 to 3.47 | met |
-| Passband ripple (dB) | at most 0.6 | 0.39 | 0.42 | 0.33 | met |
-| Attenuation from 9.24 MHz (dB) | at least 28 | 30.4 | 30.5 | 30.3 | met |
-| Input noise, 10 kHz to 4.2 MHz (nA rms) | at most 25 | 20.9 | 19.0 | 22.1 | met, schematic |
-| Input noise, stretch (nA rms) | at most 15 | 20.9 | 19.0 | 22.1 | not met, stretch |
-| THD, 8 uA peak at 500 kHz (dBc) | at most -40 | -57.2 | -54.2 | -57.3 | met |
-| Supply ripple to output, 30 samples (nA) | below 20 | 0.56 to 13.8 | | | met, typical |
-| Tuning loop phase margin (deg) | at least 55 | 68.0 | 74.2 | 68.4 | met |
-| Common-mode loop phase margin (deg) | at least 50 | 70.0 | 71.1 | 66.9 | met |
-| Reference current after both ramps (uA) | at least 1 | 5.57 | 3.48 | 8.43 | met |
-| Power (mW) | at most 1.5 | 0.628 | | | met, typical |
-| 1 MHz gain after power-up (dB) | -1 to 1 | 0.006 | 0.101 | -0.152 | met |
-| Node common-mode offset (mV), design | at most 2 | 0.41 | 0.22 | 1.09 | met |
-| VTUNE after both ramps (V), design | 0.3 to 0.8 | 0.472 | 0.493 | 0.481 | met |
-| VTUNE at codes 0 and 15, ss 85 C 1.08 V (V), design | 0.3 to 0.8 | | 0.485 to 0.612 | | met |
+| Passband edge after trim (MHz) | 3.906 to 4.494 | 4.212 | 4.222 | 4.093 | met, extracted |
+| Edge at reset code 8, untrimmed, 27 C 1.2 V (MHz) | reported | 4.212 | 3.551 | 5.067 | reported |
+| Trim step (%) | 0 to 3.5 | 3.20 to 3.29 | 3.16 to 3.29 | 3.20 to 3.29 | met |
+| Passband ripple (dB) | at most 0.6 | 0.34 | 0.38 | 0.33 | met |
+| Attenuation from 9.24 MHz (dB) | at least 28 | 31.2 | 31.2 | 31.1 | met |
+| Input noise, 10 kHz to 4.2 MHz (nA rms) | at most 25 | 20.8 | 18.9 | 22.3 | met, extracted core |
+| Input noise, stretch (nA rms) | at most 15 | 20.8 | 18.9 | 22.3 | not met, stretch |
+| THD, 8 uA peak at 500 kHz (dBc) | at most -40 | -58.0 | -55.8 | -58.7 | met |
+| Supply ripple to output, 30 dies (nA) | below 20 | 0.74 to 18.0 | | | met, typical |
+| Tuning loop phase margin (deg) | at least 55 | 68.1 | 74.9 | 68.4 | met |
+| Common-mode loop phase margin (deg) | at least 50 | 56.2 | 62.4 | 52.2 | met |
+| Reference current after both ramps (uA) | at least 1 | 5.57 | 3.48 | 8.41 | met |
+| Power (mW) | at most 1.5 | 0.821 | | | met, typical |
+| 1 MHz gain after power-up (dB) | -1 to 1 | -0.053 | 0.081 | -0.250 | met |
+| Node common-mode offset (mV), design | at most 2 | 0.32 | 0.64 | 0.83 | met |
+| VTUNE after both ramps (V), design | 0.3 to 0.8 | 0.474 | 0.504 | 0.475 | met |
+| VTUNE at codes 0 and 15, ss 85 C 1.08 V (V), design | 0.3 to 0.8 | | 0.492 to 0.619 | | met |
+| Edge of every die after trim (MHz), design | 3.906 to 4.494 | 4.14 to 4.27 | 4.15 to 4.33 | 4.05 to 4.18 | met |
+| Ripple of every die after trim (dB), design | at most 0.6 | 0.43 | 0.51 | 0.40 | met |
+| Attenuation of every die after trim (dB), design | at least 28 | 30.8 | 30.7 | 30.7 | met |
+| Node offset of every die (mV), design | at most 5 | 5.1 | 4.8 | 5.8 | not met, pending |
+| Untrimmed edge sigma over 30 dies (%), design | reported | 1.57 | 1.65 | 1.47 | reported |
+| DC output offset, mean, sigma, worst (uA), design | reported | 0.15, 1.30, 3.50 | 0.15, 1.42, 3.72 | 0.16, 1.20, 3.27 | reported |
 | Model edge against transistors (%) | at most 3 | | | | open, no model yet |
 | Dynamic range on the model (dB), stretch | at least 50 | | | | open, no model yet |
 | Logic bench, slack and routing | 0 failures, no negative slack | | | | open, no logic yet |
 
-The verdict of that run is SIGNOFF OPEN: every transistor row is met at
-every corner, and what is not built yet (the model, the trim logic and the
-drawn core) stands in signoff/pending. The edge, the noise and the other
-rows are still judged on the schematic core, because the drawn and
-extracted core is not built yet. The trimmed AC response at typical is
-shown below (schematic, drawn by `make plots`).
+The verdict of that run is SIGNOFF OPEN. Every specification row is met at
+every corner on the extracted core. What stands in signoff/pending is the
+model and the trim logic, not built yet, the node offset of the mismatch
+dies, which misses its own 5 mV bar in 2 of 90 dies, and one crossing of
+the tuning loop (doc/crossings.rst). Each drawn integrator has its own
+configuration (signoff/integrator_*.toml) with DRC, LVS, extraction and a
+row on the block, and all three pass. The trimmed AC response at typical,
+on the schematic, is shown below (drawn by `make plots`).
 
 ![AC response](doc/ac_response.png)
 
-The power is 0.628 mW against the 1.5 mW limit. The common-mode loops take
-about 153 uA, more than the 36 uA first budgeted, so the total is above the
-0.55 mW that the first budget allowed.
+The drawn integrator_c3, with its transconductor (left), its common-mode
+loop (right) and the node and C2 capacitors (top), is shown below
+(`make layout-plots`).
+
+![integrator_c3](doc/layout_integrator_c3.png)
+
+The power is 0.821 mW against the 1.5 mW limit. The replica of the tuning
+loop takes twice its first current, which holds its share of the edge
+spread under mismatch to about 1 % sigma.
 
 ## 3 Ports
 
@@ -95,12 +112,16 @@ The ports of the analog top, ladder_filter, are listed below.
 
 ## 4 Use
 
-Two commands do all the set-up on a fresh machine with the PDK, ngspice and
-signoff installed. `make` creates the Python environment, runs the filter's
-benches at the typical corner and prints their results table, and draws
-the AC response into doc/ac_response.png. `make test` runs the tests of the
-measurement code. `make signoff` runs the whole sign-off, and `.ci/run` runs
-the tests and then the sign-off as CI does.
+Two commands do all the set-up on a fresh machine with the PDK, ngspice,
+KLayout and signoff installed. `make` creates the Python environment, runs
+the filter's benches at the typical corner and prints their results table,
+and draws the AC response into doc/ac_response.png. `make test` runs the
+tests of the measurement code. `make layout` draws the core into
+build/layout/, and `make layout-plots` its pictures in doc/. `make signoff`
+runs the whole sign-off of the filter, and `.ci/run` runs the tests, draws
+the core and signs off every configuration in signoff/ as CI does.
+`make crossings` runs each block's shortest bench at the crossings outside
+CI and writes doc/crossings.rst.
 
 The project needs `signoff`, the sign-off tool of this workplace, which
 runs the benches at every corner and holds each figure to the specification.
@@ -122,5 +143,7 @@ The folders of the project are listed below.
 | measure/ | edge, ripple, attenuation, distortion and noise measurements |
 | sizing/ | device data and headroom scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | KLayout scripts of the drawn core |
+| crossings/ | the corners of the crossings run |
 | tests/ | tests of the measurements, test cases and planted faults |
 | doc/ | design note, design review, design failures and plots |
