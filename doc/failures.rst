@@ -339,3 +339,36 @@ to 52.2 degrees. Every device in the sense path adds capacitance at the
 sense node or current in the gain stage, so each cut in offset costs loop
 margin at the fast corner, where it is closest to the 50 degree limit. The
 row stays unmet until the loop's compensation is reworked.
+
+6 Crossings
+===========
+
+6.1 Node-2 loop at ff, -40 C, 1.32 V
+------------------------------------
+
+On the extracted core the node-2 common-mode loop crossed over at 4 MHz
+with 47.4 degrees of margin at ff, -40 C, 1.32 V (make crossings), where
+loops 1 and 3 crossed at 1.3 to 1.6 MHz. Node 2 has the least capacitance
+and about three times the loop gain of the other nodes. The compensation
+resistor is now 60 kOhm instead of 91 kOhm, which gives 58 degrees there on
+the schematic and 62 degrees at the fast corner.
+
+6.2 Tuning loop at ss, -40 C, 1.32 V, code 0
+--------------------------------------------
+
+The tuning bench read a margin of -207 degrees at code 0. A 60 us power-up
+of that case shows a limit cycle: the string foot swings between 0.35 V and
+0.50 V and VTUNE carries 8 mV of ripple. The loop gain there is 85 dB at DC
+with its phase through -180 degrees at 1.4 MHz, against about 0.5 MHz of
+crossover elsewhere. The landed circuit reads -174 degrees in the same
+case. An ss die reaches code 0 only with bcs passives and about 3 sigma of
+mismatch. The case is not mended yet and is listed in signoff/pending.
+
+6.3 Tuning loop at ss, 85 C, 1.08 V with bcs passives, code 15
+--------------------------------------------------------------
+
+VTUNE runs to 0.90 V at code 15 in this case (``signoff sim`` of
+crossings/crossings.toml, tuning, ss_bcs at 85 C), where the replica's
+drains need more headroom than the 1.08 V supply leaves. The landed circuit
+gives 0.97 V. Such a die is trimmed to about code 2, so code 15 is never
+chosen for it. The case is listed in signoff/pending.

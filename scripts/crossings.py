@@ -69,8 +69,9 @@ def main(output):
         "=======================",
         "",
         f"Each block's shortest bench was run once at every crossing by ``make crossings``, "
-        f"on commit {commit}{' with uncommitted changes' if dirty else ''}, on the schematic "
-        "(``signoff sim`` of crossings/crossings.toml). Trim is chosen at 27 C and 1.2 V with each "
+        f"on commit {commit}{' with uncommitted changes' if dirty else ''} (``signoff sim`` of "
+        "crossings/crossings.toml). The integrators are extracted from the drawn core, and the bias "
+        "generator and tuning loop are schematic. Trim is chosen at 27 C and 1.2 V with each "
         "corner's process and passives, and the rows are the filter's own.",
         "",
     ]
