@@ -124,7 +124,7 @@ gives the reason for every size beside the device.
        diode loads of eight 4 um by 4 um fingers, a gain stage of 1/8
        copies with PMOS cascodes and a cascoded NMOS mirror of 32 um by
        16 um, 4 um by 2 um PMOS injectors, and two NBIAS unit sinks in
-       series on each node. The compensation is 91 kOhm and 3.75 pF.
+       series on each node. The compensation is 60 kOhm and 3.75 pF.
    * - bias_generator
      - beta multiplier of ratio 4 built from unit devices with a 24.7 kOhm
        rppd resistor, and a start-up branch. NBIAS and PBIAS give 5 uA in a

@@ -15,10 +15,10 @@ from drawing import Block, layer, place_device, rect, snap, via, wire  # noqa: E
 # ----------------------------------------------------------------------
 # As in spice/cm_feedback.spice: PCell, w (um), l (um), ng.
 SIZES = {
-    "XDS1": ("nmos",  4.0,  4.0, 1),
-    "XDS2": ("nmos",  4.0,  4.0, 1),
-    "XDR1": ("nmos",  4.0,  4.0, 1),
-    "XDR2": ("nmos",  4.0,  4.0, 1),
+    "XDS1": ("nmos",  6.0,  6.0, 1),
+    "XDS2": ("nmos",  6.0,  6.0, 1),
+    "XDR1": ("nmos",  6.0,  6.0, 1),
+    "XDR2": ("nmos",  6.0,  6.0, 1),
     "XLS":  ("pmos", 32.0,  4.0, 8),
     "XLR":  ("pmos", 32.0,  4.0, 8),
     "XCS":  ("pmos",  4.0,  4.0, 1),

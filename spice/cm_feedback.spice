@@ -9,16 +9,16 @@
 * ----------------------------------------------------------------------
 * Differential-difference pair
 * ----------------------------------------------------------------------
-* Sixteen times the area of a pair copy at its W/L, for a quarter of
+* Thirty-six times the area of a pair copy at its W/L, for a sixth of
 * its threshold mismatch. Every mV of node offset moves G by about 0.4 %.
-* 4u/4u, pair copy density
-XDS1  SENSE          NODEP          VSS            VSS  sg13_lv_nmos  w=4u     l=4u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
-* 4u/4u
-XDS2  SENSE          NODEN          VSS            VSS  sg13_lv_nmos  w=4u     l=4u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
-* 4u/4u, same length as the sense pair
-XDR1  REFERENCE      VREF           VSS            VSS  sg13_lv_nmos  w=4u     l=4u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
-* 4u/4u
-XDR2  REFERENCE      VREF           VSS            VSS  sg13_lv_nmos  w=4u     l=4u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
+* 6u/6u, pair copy density
+XDS1  SENSE          NODEP          VSS            VSS  sg13_lv_nmos  w=6u     l=6u  ng=1  as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u
+* 6u/6u
+XDS2  SENSE          NODEN          VSS            VSS  sg13_lv_nmos  w=6u     l=6u  ng=1  as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u
+* 6u/6u, same length as the sense pair
+XDR1  REFERENCE      VREF           VSS            VSS  sg13_lv_nmos  w=6u     l=6u  ng=1  as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u
+* 6u/6u
+XDR2  REFERENCE      VREF           VSS            VSS  sg13_lv_nmos  w=6u     l=6u  ng=1  as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u
 
 * diode loads
 * The PMOS current density drops steeply above 16 um of finger width in

@@ -28,9 +28,9 @@ XT12  VDD  VSS  N1P  N1N  AVG1  N2N  N2P  gm_output  wn=0.75u   wp=7.13u
 XCM   VDD  VSS  N1P  N1N  VREF  NBIAS  cm_feedback
 
 * node 1 capacitors
-* 2.64 pF, 3.19 pF per side with the source and the extracted wiring
-XC1P  N1P  VSS  cap_cmim  w=41.94u  l=41.94u
-* 2.64 pF, 3.19 pF per side with the source and the extracted wiring
-XC1N  N1N  VSS  cap_cmim  w=41.94u  l=41.94u
+* 2.48 pF, 3.19 pF per side with the source and the extracted wiring
+XC1P  N1P  VSS  cap_cmim  w=40.70u  l=40.70u
+* 2.48 pF, 3.19 pF per side with the source and the extracted wiring
+XC1N  N1N  VSS  cap_cmim  w=40.70u  l=40.70u
 
 .ends integrator_c1

@@ -31,15 +31,15 @@ XOB   VDD  VSS  N3P  N3N  AVG3  IOUTN  IOUTP  gm_output  wn=0.992u  wp=9.99u
 XCM   VDD  VSS  N3P  N3N  VREF  NBIAS  cm_feedback
 
 * node 3 capacitors
-* 2.85 pF, 3.19 pF per side with the extracted devices and wiring
-XC3P  N3P  VSS  cap_cmim  w=43.60u  l=43.60u
-* 2.85 pF, 3.19 pF per side with the extracted devices and wiring
-XC3N  N3N  VSS  cap_cmim  w=43.60u  l=43.60u
+* 2.69 pF, 3.19 pF per side with the extracted devices and wiring
+XC3P  N3P  VSS  cap_cmim  w=42.31u  l=42.31u
+* 2.69 pF, 3.19 pF per side with the extracted devices and wiring
+XC3N  N3N  VSS  cap_cmim  w=42.31u  l=42.31u
 
 * C2 between nodes 1 and 3
-* 0.191 unit, 0.427 pF
-XCFP  N1P  N3P  cap_cmim  w=16.88u  l=16.88u
-* 0.191 unit, 0.427 pF
-XCFN  N1N  N3N  cap_cmim  w=16.88u  l=16.88u
+* 0.191 unit, 0.402 pF
+XCFP  N1P  N3P  cap_cmim  w=16.38u  l=16.38u
+* 0.191 unit, 0.402 pF
+XCFN  N1N  N3N  cap_cmim  w=16.38u  l=16.38u
 
 .ends integrator_c3

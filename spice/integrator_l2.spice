@@ -47,9 +47,9 @@ XCM   VDD  VSS  N2P  N2N  VREF  NBIAS  cm_feedback
 
 * node 2 capacitors
 * The node is scaled by its inputs alone, so it keeps the full 0.965 unit.
-* 2.10 pF, 2.38 pF per side with the extracted devices and wiring
-XC2P  N2P  VSS  cap_cmim  w=37.44u  l=37.44u
-* 2.10 pF, 2.38 pF per side with the extracted devices and wiring
-XC2N  N2N  VSS  cap_cmim  w=37.44u  l=37.44u
+* 1.98 pF, 2.38 pF per side with the extracted devices and wiring
+XC2P  N2P  VSS  cap_cmim  w=36.34u  l=36.34u
+* 1.98 pF, 2.38 pF per side with the extracted devices and wiring
+XC2N  N2N  VSS  cap_cmim  w=36.34u  l=36.34u
 
 .ends integrator_l2
