@@ -115,12 +115,12 @@ gives the reason for every size beside the device.
        weak-inversion servo (40 um pair in 4 um fingers, 10 uA tail) holds
        the pair's drain at VREF.
    * - integrator_c1, _l2, _c3
-     - node capacitors 41.94 um, 37.44 um and 43.60 um square (2.64 pF,
-       2.10 pF and 2.85 pF per side), C2 16.88 um square (0.427 pF), centred
+     - node capacitors 40.70 um, 36.34 um and 42.31 um square (2.48 pF,
+       1.98 pF and 2.69 pF per side), C2 16.38 um square (0.402 pF), centred
        on the extracted edge. Rs and RL are 0.884 and 0.896 units, and the
        node-2 cancellation is five 0.29 um by 1 um segments in series.
    * - cm_feedback
-     - tailless differential-difference pair of four 4 um by 4 um NMOS with
+     - tailless differential-difference pair of four 6 um by 6 um NMOS with
        diode loads of eight 4 um by 4 um fingers, a gain stage of 1/8
        copies with PMOS cascodes and a cascoded NMOS mirror of 32 um by
        16 um, 4 um by 2 um PMOS injectors, and two NBIAS unit sinks in
@@ -155,13 +155,13 @@ core, 30 dies a corner, sign-off run of commit COMMIT).
 =============================================  ===============  ===================================
 Figure                                         Landed, tt       Present, tt / slow / fast
 =============================================  ===============  ===================================
-Untrimmed edge at code 8, sigma (%)            2.5              1.57 / 1.65 / 1.47
-Edge after trim (MHz)                          4.14 to 4.27     4.14 to 4.27 / 4.15 to 4.33 / 4.05 to 4.18
-Ripple after trim, largest (dB)                0.49             0.43 / 0.51 / 0.40
-Attenuation after trim, least (dB)             29.6             30.8 / 30.7 / 30.7
-Node common-mode offset, largest (mV)          12.9             5.1 / 4.8 / 5.8
-Output offset, mean and sigma (uA)             n/a, 1.35        0.15, 1.30 / 0.15, 1.42 / 0.16, 1.20
-Output offset, worst (uA)                      2.42             3.50 / 3.72 / 3.27
+Untrimmed edge at code 8, sigma (%)            2.5              1.51 / 1.60 / 1.42
+Edge after trim (MHz)                          4.14 to 4.27     4.13 to 4.26 / 4.17 to 4.36 / 4.04 to 4.17
+Ripple after trim, largest (dB)                0.49             0.37 / 0.44 / 0.35
+Attenuation after trim, least (dB)             29.6             30.6 / 31.0 / 29.4
+Node common-mode offset, largest (mV)          12.9             3.6 / 7.0 / 4.1
+Output offset, mean and sigma (uA)             n/a, 1.35        0.05, 1.24 / 0.07, 1.33 / 0.06, 1.17
+Output offset, worst (uA)                      2.42             2.13 / 2.25 / 1.99
 =============================================  ===============  ===================================
 
 The untrimmed edge spread was found by switching mismatch off one group of
@@ -170,14 +170,16 @@ sigma, the replica 1.4 % and the signal path 0.7 %. In each loop the DDA,
 the ratio of the PMOS loads to their copies and the NMOS mirror each gave
 1.4 mV to 1.9 mV of node offset. The repairs are listed in section 4. The
 half-width copies that the common centroid needs raised the spread again
-from 1.19 % to 1.57 %, because narrow devices carry a larger width
-mismatch, and the 1.5 % goal is not quite reached.
+from 1.19 % to about 1.5 %, because narrow devices carry a larger width
+mismatch, so the 1.5 % goal is met at tt only within the spread of 30 dies.
+One die of 90 still puts a node 7.0 mV from VTUNE at the slow corner, where
+its loop runs out of injector current (doc/failures.rst 5.6).
 
 The DC output offset comes from the pair copies. With the signal path's
 mismatch switched off its sigma falls from 1.16 uA to 0.13 uA, while the
 common-mode loops and the replica add nothing measurable. The pair copies
 are 1 um by 1 um because of G and the pair-length rule (section 2), so it
-stays at about 1.3 uA sigma, 16 % of the 8 uA full scale.
+stays at about 1.25 uA sigma, 16 % of the 8 uA full scale.
 
 6 Drawn core
 ============
@@ -195,14 +197,14 @@ capacitance only).
 =============  ================  ===========  ===========================
 Cell           Size (um)         Row          tt / slow / fast (MHz)
 =============  ================  ===========  ===========================
-integrator_c1  254.8 by 164.1    node pole    3.16 / 2.63 / 3.84
-integrator_l2  263.1 by 163.2    unity gain   5.35 / 4.70 / 6.29
-integrator_c3  264.2 by 173.0    node pole    2.64 / 2.20 / 3.21
+integrator_c1  254.8 by 163.0    node pole    3.15 / 2.64 / 3.80
+integrator_l2  263.1 by 162.3    unity gain   5.28 / 4.65 / 6.15
+integrator_c3  264.2 by 171.8    node pole    2.66 / 2.23 / 3.22
 =============  ================  ===========  ===========================
 
 Extraction adds about 80 fF a side to each node, most of it inside the
 blocks, which put the edge at code 8 about 5 % low. The node capacitors were
-re-centred on the extracted edge, so the reset code gives 4.21 MHz at
+re-centred on the extracted edge, so the reset code gives 4.20 MHz at
 typical. The extracted figures of the filter are in the README.
 
 .. image:: layout_integrator_c1.png
@@ -211,9 +213,9 @@ typical. The extracted figures of the filter are in the README.
 ================
 
 The repairs of this section raised the power at typical from 0.628 mW to
-0.821 mW (sign-off run of commit COMMIT), against the 1.5 mW limit. Most of
+0.832 mW (sign-off run of commit COMMIT), against the 1.5 mW limit. Most of
 it is the replica, which now draws twice the current, and its 32 reference
-units. The common-mode loops' larger devices add about 2,900 um2 of gate
+units. The common-mode loops' larger devices add about 3,200 um2 of gate
 area, and the replica and its references about 1,300 um2. The drawn core is
 0.130 mm2.
 
@@ -222,14 +224,14 @@ area, and the replica and its references about 1,300 um2. The drawn core is
 
 The items below are known and not yet closed. Each figure names its source.
 
-* The largest node common-mode offset is 5.8 mV in 90 dies (extracted, fast)
-  against the 5 mV row. Larger devices in the sense path of the loop cut it
-  but cost phase margin (doc/failures.rst 5.3 and 5.6).
-* The common-mode loop margin is 52.2 degrees at the fast corner
-  (extracted), above the 50 degree limit but under the 65 degree goal.
+* One die of 90 puts a node 7.0 mV from VTUNE at the slow corner (extracted)
+  against the 5 mV row, because its loop runs out of injector current
+  (doc/failures.rst 5.6).
+* The common-mode loop margin is 61 to 63 degrees at the three corners
+  (extracted), under the 65 degree goal.
 * At ss with bcs passives, 85 C and 1.08 V the tuning loop loses regulation
-  at code 15 (VTUNE 0.90 V, schematic), a code that such a die is never
-  trimmed to.
+  at code 15 (VTUNE 0.90 V), a code that such a die is never trimmed to.
+  At ss, -40 C, 1.32 V it limit-cycles at code 0 (doc/failures.rst 6.2).
 * The wired-across swing at the fast corner exceeds the pair-length rule by
   9 mV (section 3).
 * The differential-difference pair reads the differential swing as common

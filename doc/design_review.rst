@@ -162,12 +162,14 @@ loop, unless a case says otherwise.
      - Serious. Thirty dies at tt with the reset code gave an untrimmed
        edge sigma of about 2.5 % and node offsets up to 12.9 mV.
      - Partly fixed. Mismatch was switched off group by group to find the
-       contributors (doc/failures.rst 5.1). The DDA devices are 4 um by
-       4 um, the diode loads and copies 4 um long, the NMOS mirror 32 um
+       contributors (doc/failures.rst 5.1). The DDA devices are 6 um by
+       6 um, the diode loads and copies 4 um long, the NMOS mirror 32 um
        by 16 um, and the replica has 32 half-width copies a side against
        reference units of 8 um by 4 um. The untrimmed sigma at tt is now
-       1.57 % against the 1.5 % goal, and the largest node offset 5.8 mV
-       in 90 dies against the 5 mV row, which is listed as unmet.
+       1.51 % against the 1.5 % goal. The node offset is at most 4.1 mV in
+       89 of 90 dies, and one die at the slow corner reads 7.0 mV, where
+       its loop runs out of injector current, so the 5 mV row is listed
+       as unmet.
      - mismatch bench, rows mismatch_edge and mismatch_cm_offset
    * - R3-2
      - Serious. The same dies gave up to about 2.5 uA of DC differential
@@ -183,9 +185,9 @@ loop, unless a case says otherwise.
      - Minor. The largest trim step at the fast corner was 3.465 %.
      - Half of it was the 60-point grid of the AC sweep (doc/failures.rst
        4.3), which now has 240 points a decade. The step segments were
-       also shortened by 2 %. The largest step is 3.29 % at every corner
-       on the extracted core. Trim reaches 4.2 MHz at ss with bcs passives
-       at code 2 and at ff with wcs passives at code 14.
+       also shortened by 2 %. The largest step is 3.28 % over the three
+       corners on the extracted core. Trim reaches 4.2 MHz at ss with bcs
+       passives at code 2 and at ff with wcs passives at code 14.
      - ac.step_pct, make crossings (doc/crossings.rst)
    * - R3-4
      - Serious. psrr, tuning and cmfb took their operating point from

@@ -278,7 +278,7 @@ and node common-mode offsets up to 12.9 mV. Switching mismatch off group by
 group showed the common-mode loops at 1.7 % of edge sigma, the replica at
 1.4 % and the signal path at 0.7 %. In the loops the DDA, the PMOS load and
 copy ratio and the NMOS mirror ratio each gave 1.4 to 1.9 mV of offset. The
-DDA devices are now 4 um by 4 um, the loads and copies 4 um long, the NMOS
+DDA devices are now 6 um by 6 um (5.6), the loads and copies 4 um long, the NMOS
 mirror 32 um by 16 um in eight fingers, and the replica has 32 half-width
 copies a side with reference units of 8 um by 4 um.
 
@@ -297,7 +297,7 @@ Loads and copies 8 um long cut the node offset at the slow corner from
 to 41.5 degrees, because the sense node's capacitance doubles. A 6 um by
 6 um DDA added enough node capacitance to use up the trim range at the slow
 corner. Both were dropped, and the mirror was enlarged instead, which sits
-on the reference side.
+on the reference side. The 6 um DDA was taken up again later (5.6).
 
 5.4 Standing common-mode current at node 2
 ------------------------------------------
@@ -325,20 +325,22 @@ back to 0.39 dB.
 5.6 Node offset bar of the mismatch dies
 ----------------------------------------
 
-On the extracted core the largest node offset is 5.1 mV at tt and 5.8 mV at
-the fast corner in 90 dies, against the 5 mV bar (per-loop sigma 1.3 to
-1.8 mV). Each loop's offset is shared by the DDA (about 1.0 mV), the load
-to copy ratio (0.9 mV) and the NMOS mirror (0.4 mV). Four attempts were run
-on the schematic with the sign-off benches. A 6 um by 6 um DDA used up the
-trim range at the slow corner. Loads and copies 8 um long gave 4.7 mV at
-the slow corner and 41.5 degrees of loop margin at the fast corner. A 5 um
-by 5 um DDA gave 50.7 degrees there. Copies of a quarter of the diode with
-a mirror twice as wide and half the compensation resistor gave 53.9
-degrees, against 55.1 degrees for the present loop, which extraction takes
-to 52.2 degrees. Every device in the sense path adds capacitance at the
-sense node or current in the gain stage, so each cut in offset costs loop
-margin at the fast corner, where it is closest to the 50 degree limit. The
-row stays unmet until the loop's compensation is reworked.
+With 4 um by 4 um DDA devices the largest node offset on the extracted core
+was 5.1 mV at tt and 5.8 mV at the fast corner in 90 dies, against the 5 mV
+bar (per-loop sigma 1.3 to 1.8 mV). Each loop's offset is shared by the DDA
+(about 1.0 mV), the load to copy ratio (0.9 mV) and the NMOS mirror
+(0.4 mV). A 5 um by 5 um DDA gave 50.7 degrees of loop margin at the fast
+corner, and copies of a quarter of the diode with a mirror twice as wide and
+half the compensation resistor gave 53.9 degrees (schematic, 91 kOhm). Once
+the compensation resistor was cut to 60 kOhm for node 2 (6.1), a 6 um by
+6 um DDA kept 58 degrees at ff, -40 C, 1.32 V and 62 degrees at the fast
+corner, and it is now used with the node capacitors re-centred. The largest
+offset is then 3.6 mV at tt and 4.1 mV at the fast corner, but one die of 90
+reads 7.0 mV at the slow corner, where the node-3 loop runs out of injector
+current (its gain node at 0.90 V). Sinks twice as wide, for twice the
+injector current, brought the loop margin at ff, -40 C, 1.32 V down to 51.3
+degrees and the attenuation at the fast corner to 28.9 dB (schematic), so
+they were not kept. The row stays unmet.
 
 6 Crossings
 ===========

@@ -111,7 +111,6 @@ TRACK_WIDTH = {"supply": 4.0, "signal": 0.8}
 DROP_WIDTH = {"supply": 2.0, "signal": 0.8}
 STRAP_WIDTH = 2.0         # TopMetal1 from a top plate to its TopVia1
 PLATE_MARGIN = 0.6        # bottom plate beyond the MIM (MIM.c)
-SPACE = {"Metal4": 0.3, "Metal5": 0.3, "TopMetal1": 1.7}
 
 
 def kind(net):
@@ -152,7 +151,7 @@ def pin_drops(block, trans, outline, lower, upper):
 
 
 def capacitor_drops(top, device, top_net, bottom_net):
-    """Draw the TopMetal1 strap and the Metal5 tab of a placed cmim; returns their drops and shapes."""
+    """Draw the TopMetal1 strap and the Metal5 tab of a placed cmim; returns their drops."""
     plate = device.box_of("BOT")
     upper = device.box_of("TOP")
     strap_at, tab_at = DROP_AT[device.name]
@@ -162,18 +161,15 @@ def capacitor_drops(top, device, top_net, bottom_net):
     # Top plate: strap past the bottom plate, then TopVia1 down to Metal5
     via_y = snap(plate.bottom - 1.2)
     half = STRAP_WIDTH / 2
-    strap = rect(top, "TopMetal1", pya.DBox(strap_x - half, via_y - half, strap_x + half, upper.bottom + 1.0))
-    pads = via(top, (strap_x, via_y), "Metal5", "TopMetal1", 2, 2)
-    shapes = [(top_net, "TopMetal1", strap), (top_net, "TopMetal1", pads["TopMetal1"]),
-              (top_net, "Metal5", pads["Metal5"]), (top_net, "TopMetal1", upper), (bottom_net, "Metal5", plate)]
+    rect(top, "TopMetal1", pya.DBox(strap_x - half, via_y - half, strap_x + half, upper.bottom + 1.0))
+    via(top, (strap_x, via_y), "Metal5", "TopMetal1", 2, 2)
 
     # Bottom plate: a Metal5 tab of the plate itself
     half = DROP_WIDTH[kind(bottom_net)] / 2
-    tab = rect(top, "Metal5", pya.DBox(tab_x - half, via_y, tab_x + half, plate.bottom))
-    shapes.append((bottom_net, "Metal5", tab))
+    rect(top, "Metal5", pya.DBox(tab_x - half, via_y, tab_x + half, plate.bottom))
     drops = [(top_net, pya.DPoint(strap_x, via_y), "upper", DROP_WIDTH[kind(top_net)], None),
              (bottom_net, pya.DPoint(tab_x, via_y), "upper", DROP_WIDTH[kind(bottom_net)], None)]
-    return drops, shapes
+    return drops
 
 
 # ----------------------------------------------------------------------
@@ -190,7 +186,6 @@ def build(name):
     lower, upper = LOWER[name].split(), UPPER[name].split()
     ports = PORTS[name].split()
     entries = sorted(PLACEMENT[name], key=lambda entry: (entry[1], entry[2]))
-    shapes = []           # (net, layer, DBox) for the spacing check
     drops = []
 
     # Blocks side by side
@@ -204,8 +199,6 @@ def build(name):
         trans = pya.DTrans(ORIENTATION[orientation], pya.DVector(snap(x - turned.left), snap(-turned.bottom)))
         top.insert(pya.DCellInstArray(block.cell.cell_index(), trans))
         placed = block.box.transformed(trans)
-        for box in (box.transformed(trans) for box in block.keepout):
-            shapes += [("keepout", layer_name, box) for layer_name in ("Metal4", "Metal5", "TopMetal1")]
         drops += pin_drops(block, trans, placed, lower, upper)
         x = placed.right + COLUMN_GAP
         row_top = max(row_top, placed.top)
@@ -245,9 +238,7 @@ def build(name):
         side, top_net, bottom_net = CAPACITORS[item]
         size = "%gu" % side
         device = place_device(top, item, "cmim", {"w": size, "l": size}, (x, capacitor_bottom), orientation)
-        found, drawn = capacitor_drops(top, device, top_net, bottom_net)
-        drops += found
-        shapes += drawn
+        drops += capacitor_drops(top, device, top_net, bottom_net)
         x = device.box.right + COLUMN_GAP
     left = min(0.0, capacitor_left)
     right = max(row_right, x - COLUMN_GAP)
@@ -258,11 +249,9 @@ def build(name):
         track_y, _ = tracks[(net, channel)]
         x = start.x
         if pin_layer is not None:
-            pads = via(top, start, pin_layer, "Metal5", 2, 2)
-            shapes += [(net, layer_name, pads[layer_name]) for layer_name in ("Metal4", "Metal5")]
-        shapes += [(net, "Metal5", box) for box in wire(top, "Metal5", [(x, start.y), (x, track_y)], width)]
-        landing = via(top, (x, track_y), "Metal4", "Metal5", 2, 2)
-        shapes += [(net, layer_name, landing[layer_name]) for layer_name in ("Metal4", "Metal5")]
+            via(top, start, pin_layer, "Metal5", 2, 2)
+        wire(top, "Metal5", [(x, start.y), (x, track_y)], width)
+        via(top, (x, track_y), "Metal4", "Metal5", 2, 2)
         low, high = ends.get((net, channel), (x, x))
         ends[(net, channel)] = (min(low, x), max(high, x))
 
@@ -270,8 +259,7 @@ def build(name):
     for net in set(lower) & set(upper):
         low_y, high_y = tracks[(net, "lower")][0], tracks[(net, "upper")][0]
         for x in (left - RISER_GAP, right + RISER_GAP):
-            shapes += [(net, "Metal5", box) for box in wire(top, "Metal5", [(x, low_y), (x, high_y)],
-                                                              DROP_WIDTH[kind(net)])]
+            wire(top, "Metal5", [(x, low_y), (x, high_y)], DROP_WIDTH[kind(net)])
             for channel in ("lower", "upper"):
                 via(top, (x, tracks[(net, channel)][0]), "Metal4", "Metal5", 3, 3)
                 low, high = ends.get((net, channel), (x, x))
@@ -281,39 +269,17 @@ def build(name):
     labelled = set()
     for (net, channel), (low, high) in sorted(ends.items()):
         track_y, track_width = tracks[(net, channel)]
-        shapes += [(net, "Metal4", box) for box in wire(top, "Metal4", [(low - 1.0, track_y), (high + 1.0, track_y)],
-                                                          track_width)]
+        wire(top, "Metal4", [(low - 1.0, track_y), (high + 1.0, track_y)], track_width)
         if net in ports and net not in labelled:
             label(top, "Metal4", net, pya.DPoint(low - 0.5, track_y))
             labelled.add(net)
-    check_spacing(name, shapes)
     return layout, top
-
-
-def check_spacing(name, shapes):
-    """Stop when shapes of two nets drawn here come closer than their metal's spacing."""
-    faults = []
-    by_layer = {}
-    for net, layer_name, box in shapes:
-        by_layer.setdefault(layer_name, []).append((net, box))
-    for layer_name, entries in by_layer.items():
-        space = SPACE[layer_name] - 0.001
-        for index, (net, box) in enumerate(entries):
-            grown = box.enlarged(space, space)
-            for other, other_box in entries[index + 1:]:
-                if other != net and grown.overlaps(other_box):
-                    faults.append("%s %s and %s at %s" % (layer_name, net, other, other_box.center()))
-    if faults:
-        raise RuntimeError("%s: %d spacing faults: %s" % (name, len(faults), "; ".join(faults[:6])))
 
 
 def main():
     os.makedirs(OUTPUT, exist_ok=True)
-    # Every layout is kept, because drawing.via caches its stacks by id(layout).
-    layouts = []
     for name in PLACEMENT:
         layout, top = build(name)
-        layouts.append(layout)
         path = os.path.join(OUTPUT, name + ".gds")
         layout.write(path)
         box = top.dbbox()

@@ -51,29 +51,29 @@ specification and the rows of the design. Mismatch rows give the worst of
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Passband edge after trim (MHz) | 3.906 to 4.494 | 4.212 | 4.222 | 4.093 | met, extracted |
-| Edge at reset code 8, untrimmed, 27 C 1.2 V (MHz) | reported | 4.212 | 3.551 | 5.067 | reported |
-| Trim step (%) | 0 to 3.5 | 3.20 to 3.29 | 3.16 to 3.29 | 3.20 to 3.29 | met |
-| Passband ripple (dB) | at most 0.6 | 0.34 | 0.38 | 0.33 | met |
-| Attenuation from 9.24 MHz (dB) | at least 28 | 31.2 | 31.2 | 31.1 | met |
+| Passband edge after trim (MHz) | 3.906 to 4.494 | 4.197 | 4.223 | 4.053 | met, extracted |
+| Edge at reset code 8, untrimmed, 27 C 1.2 V (MHz) | reported | 4.197 | 3.561 | 5.013 | reported |
+| Trim step (%) | 0 to 3.5 | 3.16 to 3.27 | 3.13 to 3.28 | 3.19 to 3.26 | met |
+| Passband ripple (dB) | at most 0.6 | 0.33 | 0.36 | 0.32 | met |
+| Attenuation from 9.24 MHz (dB) | at least 28 | 31.8 | 31.8 | 31.8 | met |
 | Input noise, 10 kHz to 4.2 MHz (nA rms) | at most 25 | 20.8 | 18.9 | 22.3 | met, extracted core |
 | Input noise, stretch (nA rms) | at most 15 | 20.8 | 18.9 | 22.3 | not met, stretch |
-| THD, 8 uA peak at 500 kHz (dBc) | at most -40 | -58.0 | -55.8 | -58.7 | met |
-| Supply ripple to output, 30 dies (nA) | below 20 | 0.74 to 18.0 | | | met, typical |
-| Tuning loop phase margin (deg) | at least 55 | 68.1 | 74.9 | 68.4 | met |
-| Common-mode loop phase margin (deg) | at least 50 | 56.2 | 62.4 | 52.2 | met |
+| THD, 8 uA peak at 500 kHz (dBc) | at most -40 | -58.3 | -56.3 | -58.6 | met |
+| Supply ripple to output, 30 dies (nA) | below 20 | 0.35 to 13.7 | | | met, typical |
+| Tuning loop phase margin (deg) | at least 55 | 68.3 | 75.2 | 68.7 | met |
+| Common-mode loop phase margin (deg) | at least 50 | 62.1 | 62.6 | 61.2 | met |
 | Reference current after both ramps (uA) | at least 1 | 5.57 | 3.48 | 8.41 | met |
-| Power (mW) | at most 1.5 | 0.821 | | | met, typical |
-| 1 MHz gain after power-up (dB) | -1 to 1 | -0.053 | 0.081 | -0.250 | met |
-| Node common-mode offset (mV), design | at most 2 | 0.32 | 0.64 | 0.83 | met |
+| Power (mW) | at most 1.5 | 0.832 | | | met, typical |
+| 1 MHz gain after power-up (dB) | -1 to 1 | -0.050 | 0.087 | -0.249 | met |
+| Node common-mode offset (mV), design | at most 2 | 0.34 | 0.88 | 0.84 | met |
 | VTUNE after both ramps (V), design | 0.3 to 0.8 | 0.474 | 0.504 | 0.475 | met |
 | VTUNE at codes 0 and 15, ss 85 C 1.08 V (V), design | 0.3 to 0.8 | | 0.492 to 0.619 | | met |
-| Edge of every die after trim (MHz), design | 3.906 to 4.494 | 4.14 to 4.27 | 4.15 to 4.33 | 4.05 to 4.18 | met |
-| Ripple of every die after trim (dB), design | at most 0.6 | 0.43 | 0.51 | 0.40 | met |
-| Attenuation of every die after trim (dB), design | at least 28 | 30.8 | 30.7 | 30.7 | met |
-| Node offset of every die (mV), design | at most 5 | 5.1 | 4.8 | 5.8 | not met, pending |
-| Untrimmed edge sigma over 30 dies (%), design | reported | 1.57 | 1.65 | 1.47 | reported |
-| DC output offset, mean, sigma, worst (uA), design | reported | 0.15, 1.30, 3.50 | 0.15, 1.42, 3.72 | 0.16, 1.20, 3.27 | reported |
+| Edge of every die after trim (MHz), design | 3.906 to 4.494 | 4.13 to 4.26 | 4.17 to 4.36 | 4.04 to 4.17 | met |
+| Ripple of every die after trim (dB), design | at most 0.6 | 0.37 | 0.44 | 0.35 | met |
+| Attenuation of every die after trim (dB), design | at least 28 | 30.6 | 31.0 | 29.4 | met |
+| Node offset of every die (mV), design | at most 5 | 3.6 | 7.0 | 4.1 | not met, pending |
+| Untrimmed edge sigma over 30 dies (%), design | reported | 1.51 | 1.60 | 1.42 | reported |
+| DC output offset, mean, sigma, worst (uA), design | reported | 0.05, 1.24, 2.13 | 0.07, 1.33, 2.25 | 0.06, 1.17, 1.99 | reported |
 | Model edge against transistors (%) | at most 3 | | | | open, no model yet |
 | Dynamic range on the model (dB), stretch | at least 50 | | | | open, no model yet |
 | Logic bench, slack and routing | 0 failures, no negative slack | | | | open, no logic yet |
@@ -81,7 +81,7 @@ specification and the rows of the design. Mismatch rows give the worst of
 The verdict of that run is SIGNOFF OPEN. Every specification row is met at
 every corner on the extracted core. What stands in signoff/pending is the
 model and the trim logic, not built yet, the node offset of the mismatch
-dies, which misses its own 5 mV bar in 2 of 90 dies, and one crossing of
+dies, which misses its own 5 mV bar in 1 of 90 dies, and two crossings of
 the tuning loop (doc/crossings.rst). Each drawn integrator has its own
 configuration (signoff/integrator_*.toml) with DRC, LVS, extraction and a
 row on the block, and all three pass. The trimmed AC response at typical,
@@ -95,7 +95,7 @@ loop (right) and the node and C2 capacitors (top), is shown below
 
 ![integrator_c3](doc/layout_integrator_c3.png)
 
-The power is 0.821 mW against the 1.5 mW limit. The replica of the tuning
+The power is 0.832 mW against the 1.5 mW limit. The replica of the tuning
 loop takes twice its first current, which holds its share of the edge
 spread under mismatch to about 1 % sigma.
 
