@@ -150,7 +150,7 @@ temperature. The code is predicted from the edge at reset code 8 with a
 step of 3.4 % and checked against its neighbour. The table below compares
 the landed circuit (schematic, 30 dies at tt, ``signoff sim`` of the
 mismatch bench on commit f5dcdb5's circuit) with the present one (extracted
-core, 30 dies a corner, sign-off run of commit COMMIT).
+core, 30 dies a corner, sign-off run of commit 8d16735).
 
 =============================================  ===============  ===================================
 Figure                                         Landed, tt       Present, tt / slow / fast
@@ -191,7 +191,7 @@ transconductor form one common-centroid NMOS array of halves, the diode and
 every output's average sources are interdigitated in one PMOS row with
 dummies at both ends, the DDA quad is common-centroid, and the two sides of
 each node capacitor sit side by side. The table below gives each cell and
-its own row (sign-off run of its configuration on commit COMMIT, extracted,
+its own row (sign-off run of its configuration on commit 8d16735, extracted,
 capacitance only).
 
 =============  ================  ===========  ===========================
@@ -213,7 +213,7 @@ typical. The extracted figures of the filter are in the README.
 ================
 
 The repairs of this section raised the power at typical from 0.628 mW to
-0.832 mW (sign-off run of commit COMMIT), against the 1.5 mW limit. Most of
+0.832 mW (sign-off run of commit 8d16735), against the 1.5 mW limit. Most of
 it is the replica, which now draws twice the current, and its 32 reference
 units. The common-mode loops' larger devices add about 3,200 um2 of gate
 area, and the replica and its references about 1,300 um2. The drawn core is

@@ -40,7 +40,7 @@ devices' gates are the nodes, so VTUNE sets their current and with it G.
 ## 2 Results
 
 All figures below come from the `signoff run signoff/ladder_filter.toml`
-that `.ci/run` made on a clean clone of commit COMMIT. The three integrators
+that `.ci/run` made on a clean clone of commit 8d16735 (about 7 minutes in all). The three integrators
 are drawn and simulated as extracted (capacitance only), and the bias
 generator and tuning loop are schematic. Typical is tt, 1.2 V, 27 C; slow is
 ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs
