@@ -3,29 +3,20 @@
 * integrator_l2.sp  node 2 unity gain with real bias and tuning
 * ----------------------------------------------------------------------
 .include ../spice/integrator_l2.spice
-.include ../spice/bias_generator.spice
-.include ../spice/tuning_loop.spice
+.include integrator_fixture.spice
 .option method=gear reltol=1e-4
 
 Vdd      vdd      0        {vdd}
 
 * ----------------------------------------------------------------------
-* Bias, tuning and device under test
+* Device under test
 * ----------------------------------------------------------------------
-Xbias    vdd 0 pbias nbias                            bias_generator
-Xtune    vdd 0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+        sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+        nbias pbias vtune                            tuning_loop
 Xdut     vdd 0 n2p n2n n1p n1n n3p n3n
 +        vtune nbias pbias                            integrator_l2
 
-* Newton finds the operating point only from a start near it, and falls
-* back to a transient one otherwise. The start follows the supply,
-* because the bias lines move by up to 0.24 V over the corners. It was
-* fitted to this bench's own operating point at the three corners.
+* start of Newton, fitted as in the fixture
 .nodeset v(n2n)={0.473 - 0.05*(vdd - 1.2)}                      v(n2p)={0.473 - 0.05*(vdd - 1.2)}
-+        v(nbias)={0.476 + 0.08*(vdd - 1.2)}                    v(pbias)={0.616 + 1.00*(vdd - 1.2)}
-+        v(vtune)={0.472 - 0.05*(vdd - 1.2)}                    v(xdut.avg2)={0.660 + 1.13*(vdd - 1.2)}
++        v(xdut.avg2)={0.660 + 1.13*(vdd - 1.2)}
 +        v(xdut.ln1)={0.126 + 0.37*(vdd - 1.2)}                 v(xdut.ln2)={0.080 + 0.25*(vdd - 1.2)}
 +        v(xdut.ln3)={0.048 + 0.15*(vdd - 1.2)}                 v(xdut.ln4)={0.022 + 0.07*(vdd - 1.2)}
 +        v(xdut.lp1)={0.126 + 0.37*(vdd - 1.2)}                 v(xdut.lp2)={0.080 + 0.25*(vdd - 1.2)}
@@ -37,34 +28,6 @@ Xdut     vdd 0 n2p n2n n1p n1n n3p n3n
 +        v(xdut.xcm.reference_top)={0.979 + 0.18*(vdd - 1.2)}   v(xdut.xcm.sense)={0.585 + 1.21*(vdd - 1.2)}
 +        v(xdut.xcm.sense_top)={0.980 + 0.20*(vdd - 1.2)}       v(xdut.xcm.sinkn)={0.068 + 0.19*(vdd - 1.2)}
 +        v(xdut.xcm.sinkp)={0.068 + 0.19*(vdd - 1.2)}           v(xdut.xcm.zero)={0.682 + 1.22*(vdd - 1.2)}
-+        v(xtune.bottom)={0.377 - 0.35*(vdd - 1.2)}             v(xtune.centre)={0.472 - 0.05*(vdd - 1.2)}
-+        v(xtune.dn)={0.476 - 0.05*(vdd - 1.2)}                 v(xtune.dp)={0.479 - 0.04*(vdd - 1.2)}
-+        v(xtune.lower)={1.200 + 1.00*(vdd - 1.2)}              v(xtune.tapn)={0.398 - 0.28*(vdd - 1.2)}
-+        v(xtune.tapp)={0.546 + 0.18*(vdd - 1.2)}               v(xtune.xamplifier.drive)={0.366 - 0.38*(vdd - 1.2)}
-+        v(xtune.xamplifier.first)={0.585 + 0.51*(vdd - 1.2)}   v(xtune.xamplifier.mirror)={0.676 + 0.94*(vdd - 1.2)}
-+        v(xtune.xamplifier.tail)={0.286 + 0.40*(vdd - 1.2)}    v(xtune.xamplifier.zero)={0.585 + 0.51*(vdd - 1.2)}
-+        v(xtune.xreplica.load)={0.519 + 1.32*(vdd - 1.2)}      v(xtune.xreplica.smir)={0.764 + 1.27*(vdd - 1.2)}
-+        v(xtune.xreplica.sout)={0.930 + 1.18*(vdd - 1.2)}      v(xtune.xreplica.stail)={0.306 + 0.44*(vdd - 1.2)}
-
-* ----------------------------------------------------------------------
-* Trim code 8 from 1 kOhm logic outputs
-* ----------------------------------------------------------------------
-Rsel0    sel0     0        1k
-Rsel1    sel1     0        1k
-Rsel2    sel2     0        1k
-Rsel3    sel3     0        1k
-Rsel4    sel4     0        1k
-Rsel5    sel5     0        1k
-Rsel6    sel6     0        1k
-Rsel7    sel7     0        1k
-Rsel8    sel8     vdd      1k
-Rsel9    sel9     0        1k
-Rsel10   sel10    0        1k
-Rsel11   sel11    0        1k
-Rsel12   sel12    0        1k
-Rsel13   sel13    0        1k
-Rsel14   sel14    0        1k
-Rsel15   sel15    0        1k
 
 * ----------------------------------------------------------------------
 * Source, 1 MOhm and 0.25 pF per side
