@@ -1,6 +1,7 @@
 * function.sp  1 MHz passband tone through the whole circuit after power-up
 .include ../spice/ladder_filter.spice
 .include fixture.spice
+.include trim_lines.spice
 
 * 2 uA on the floating source is 4 uA peak of differential current
 Vdd      vdd      0        pwl(0 0 1u {vdd})

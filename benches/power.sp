@@ -1,6 +1,7 @@
 * power.sp  supply power after power-up, no signal
 .include ../spice/ladder_filter.spice
 .include fixture.spice
+.include trim_lines.spice
 
 Vdd      vdd      0        pwl(0 0 1u {vdd})
 Iin      iinn     iinp     dc 0

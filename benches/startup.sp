@@ -1,6 +1,7 @@
 * startup.sp  bias and tuning voltage after a fast and a slow supply ramp
 .include ../spice/ladder_filter.spice
 .include fixture.spice
+.include trim_lines.spice
 
 .param ramp = 1u
 Vdd      vdd      0        pwl(0 0 {ramp} {vdd})

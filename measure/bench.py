@@ -61,6 +61,7 @@ class Corner:
             f".include {self.netlist}",
             f".include {ROOT / 'spice' / 'ladder_filter.spice'}",
             f".include {ROOT / 'benches' / 'fixture.spice'}",
+            f".include {ROOT / 'benches' / 'trim_lines.spice'}",
             f".param code = {code}",
             f"Vdd      vdd      0        {supply}",
             nodeset,
