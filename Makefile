@@ -31,11 +31,23 @@ typical: venv layout
 plots: venv
 	$(PYTHON) scripts/plot_response.py doc/ac_response.png
 
+# datasheet curves from the run that make signoff leaves in build/
+.PHONY: datasheet-plots
+
+datasheet-plots: venv
+	$(PYTHON) scripts/plot_datasheet.py
+
 device-data: venv
 	$(PYTHON) sizing/device_data.py
 
 layout-plots: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r scripts/plot_layout.py
+
+# records of the model at the corners, outside CI
+.PHONY: model-records
+
+model-records: venv layout
+	$(PYTHON) scripts/write_model_records.py
 
 # each block's shortest bench at the crossings, outside CI
 crossings: venv layout
@@ -47,6 +59,19 @@ crossings: venv layout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b \
 	    -rm $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/pymacros/autorun.lym -r layout/core.py
+
+# ----------------------------------------------------------------------
+# trim_control for co-simulation in ngspice
+# ----------------------------------------------------------------------
+LOGIC_COSIM := build/logic/trim_control_cosim.vvp
+
+.PHONY: logic-cosim
+
+logic-cosim: $(LOGIC_COSIM)
+
+$(LOGIC_COSIM): rtl/trim_control.sv rtl/trim_control_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s trim_control_cosim -o $@ $^
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

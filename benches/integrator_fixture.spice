@@ -25,21 +25,6 @@ Xtune    vdd 0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 +        v(xtune.xreplica.sout)={0.930 + 1.18*(vdd - 1.2)}      v(xtune.xreplica.stail)={0.306 + 0.44*(vdd - 1.2)}
 
 * ----------------------------------------------------------------------
-* Trim code 8 from 1 kOhm logic outputs
+* Trim lines, code 8 unless a bench sets it
 * ----------------------------------------------------------------------
-Rsel0    sel0     0        1k
-Rsel1    sel1     0        1k
-Rsel2    sel2     0        1k
-Rsel3    sel3     0        1k
-Rsel4    sel4     0        1k
-Rsel5    sel5     0        1k
-Rsel6    sel6     0        1k
-Rsel7    sel7     0        1k
-Rsel8    sel8     vdd      1k
-Rsel9    sel9     0        1k
-Rsel10   sel10    0        1k
-Rsel11   sel11    0        1k
-Rsel12   sel12    0        1k
-Rsel13   sel13    0        1k
-Rsel14   sel14    0        1k
-Rsel15   sel15    0        1k
+.include trim_lines.spice

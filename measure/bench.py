@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import ngspice, response
+from measure import ngspice, response, spectrum
 from measure.wrdata import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -111,8 +111,7 @@ class Corner:
 # The power-up transient of the start-up bench settles within 20 us at
 # every corner; 50 us leaves margin. It starts from every node at 0 V
 # (uic), as the supply does, so no operating point is needed.
-SETTLE_BODY = """
-Iin      iinn     iinp     dc 0
+SETTLE_CONTROL = """
 .control
 tran 20n 50u 49.9u 100n uic
 set wr_vecnames
@@ -120,6 +119,7 @@ set wr_singlescale
 wrdata settled.txt all
 .endc
 """
+SETTLE_BODY = "Iin      iinn     iinp     dc 0" + SETTLE_CONTROL
 
 
 def settled_nodeset(corner, temp, vdd, code, folder):
@@ -146,6 +146,28 @@ def ac_response(corner, code, temp, vdd, name):
     """Differential current gain in dB from the source to the ADC."""
     tables, _ = corner.solve(f"ac response, code {code}", AC_BODY, temp, vdd, code, name, {"ac.txt": 2})
     return tables["ac.txt"][:, 0], tables["ac.txt"][:, 1]
+
+
+# 4 uA on the floating source is 8 uA peak of differential current
+TONE_HZ = 500e3
+TONE_PERIODS = 4
+THD_BODY = """
+Iin      iinn     iinp     dc 0 sin(0 4u 500k)
+.save i(vsensep) i(vsensen)
+.control
+tran 2n 14u 0 4n
+let out = i(vsensep) - i(vsensen)
+wrdata tran.txt out
+.endc
+"""
+
+
+def distortion(corner, code, name):
+    """THD of an 8 uA peak tone at 500 kHz at the corner, and the output record."""
+    tables, _ = corner.solve(f"distortion, code {code}", THD_BODY, corner.temp, corner.vdd, code,
+                             name, {"tran.txt": 2})
+    table = tables["tran.txt"]
+    return spectrum.thd_dbc(table[:, 0], table[:, 1], TONE_HZ, TONE_PERIODS), table
 
 
 def edge_at(corner, code, temp, vdd, name):
