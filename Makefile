@@ -53,6 +53,12 @@ model-records: venv layout
 crossings: venv layout
 	$(PYTHON) scripts/crossings.py doc/crossings.rst
 
+# operating points of every branch at tt, slow and ss_hot_low, outside CI
+.PHONY: op-records
+
+op-records: venv
+	$(PYTHON) scripts/write_operating_points.py doc/operating_points.rst
+
 # ----------------------------------------------------------------------
 # Layout of the filter core
 # ----------------------------------------------------------------------

@@ -62,9 +62,11 @@ The table below lists the cases that would break a binding row.
      - tuning.pm_deg at codes 0 and 15
    * - DR-7
      - If the clock stops between break and make, no tap is selected.
-     - The trim register keeps exactly one bit high at all times. The logic
-       is not built yet and stands in the pending list.
-     - logic bench (pending)
+     - trim_control registers SEL itself, one flip-flop a line, so exactly
+       one bit is high in reset, after every clock edge and while the clock
+       is stopped, and a code changes in one edge.
+     - logic bench (a stop in every state), row logic_bench; function
+       bench with the clock stopped, row trim_select
    * - DR-8
      - The drawn core would get no DRC or LVS in a configuration of kind
        models.
@@ -138,9 +140,9 @@ The table below lists the cases that cost margin or run time.
      - sizing/headroom.py, design note 1 to 3
    * - DR-15
      - A 50 MHz clock through the 40 us function run costs hours.
-     - The trim lines are static in the function bench, which stands for a
-       clock stopped after reset.
-     - function.gain_db run time
+     - The function bench runs trim_control through d_cosim and stops its
+       clock after reset release and the synchroniser (R3-10).
+     - function.gain_db run time, own row trim_select
 
 3 Review of the landed circuit
 ==============================
@@ -217,3 +219,43 @@ loop, unless a case says otherwise.
        XT12's pair copies between the two phases in the common-centroid
        table of the transconductor, which crosses nets.
      - lvs of integrator_c1, as a [[fault]] of its configuration
+   * - R3-8
+     - Serious. Node conductances read from one integrator at a time come
+       out near 0.93, -0.06 and 0.94 G and put the model edge 3.3 % to
+       4.6 % high.
+     - Fixed. The model stamps every port of every integrator onto the
+       node it sits on, with the source, the wiring of filter_core and the
+       ADC load (model/blocks.py, model/filter_model.py). Node 2's
+       residual is +0.71 %, +0.11 % and +2.14 % of G at tt, slow and fast
+       at the reset code. The model's node-2 voltage is checked against
+       the same node in one AC run of the whole filter, and the two differ
+       by 0.13 % or less through the passband.
+     - model bench, figures node2_conductance_pct and node2_error_pct, row
+       model_agreement
+   * - R3-9
+     - Serious. A transconductor polynomial fitted at a fixed common mode
+       misses the distortion that the common-mode loop's square-law reading
+       of the swing causes, and reads 17 dB to 24 dB too low.
+     - Fixed. Each integrator's node is driven by a differential current
+       with its own common-mode loop closed, and a polynomial is fitted to
+       every port's current against the node voltage. The model's THD at
+       8 uA lies within 2.3 dB of the transistors' at the three corners.
+     - own rows model_distortion, model_distortion_agreement and
+       model_fit; the [[fault]] average_subtraction.patch fails
+       model_distortion
+   * - R3-10
+     - Serious. A 50 MHz clock that runs through the 40 us function run
+       costs hours a corner.
+     - Fixed. The function bench runs the clock only through reset release
+       and the synchroniser and then stops it, which is also the stopped
+       clock of DR-7 on transistors, and checks every SEL line to the end.
+     - function bench, own row trim_select
+   * - R3-11
+     - Serious. Code bits skewed across a clock edge and followed by a
+       stopped clock can hold a wrong tap (code 7 to 8 captured as 15).
+     - Fixed. trim_control takes a new code only when two successive
+       synchronised samples agree. The case list skews 0111 to 1000 both
+       ways across an edge and then stops the clock for 200 us with tap 15
+       forbidden. A copy of trim_control without the agreement rule gives
+       754 failures in the same bench.
+     - logic bench (tests/cases/trim_control_cases.txt), row logic_bench
