@@ -86,9 +86,11 @@ def main(output):
             lines += [f"   * - {bench}", f"     - {block}", f"     - {figures or 'none'}", f"     - {status}"]
         lines.append("")
     Path(output).write_text("\n".join(lines))
-    failed = [bench for bench in results for _, _, status in results[bench] if status != "met"]
-    print(f"{output}: {len(failed)} of {len(BENCHES) * len(CORNERS)} runs failed or missed a row")
-    return 0
+    # A missed row is a record; a bench that could not run is a failure.
+    missed = [bench for bench in results for _, _, status in results[bench] if status != "met"]
+    broken = [bench for bench in results for _, _, status in results[bench] if status.startswith("bench failed")]
+    print(f"{output}: {len(missed)} of {len(BENCHES) * len(CORNERS)} runs failed or missed a row")
+    return 1 if broken else 0
 
 
 if __name__ == "__main__":
