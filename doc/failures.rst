@@ -374,3 +374,64 @@ crossings/crossings.toml, tuning, ss_bcs at 85 C), where the replica's
 drains need more headroom than the 1.08 V supply leaves. The landed circuit
 gives 0.97 V. Such a die is trimmed to about code 2, so code 15 is never
 chosen for it. The case is listed in signoff/pending.
+
+7 Model, logic and benches
+==========================
+
+7.1 Node 2 under a current drive
+--------------------------------
+
+The model's large-signal sweep drives each integrator's own node with a
+floating current source. integrator_l2 found no DC point and fell back to a
+transient one, because node 2 alone has a negative differential
+conductance (its loss is cancelled against drains that sit in the other two
+integrators). A 50 kOhm resistor now loads the node in every sweep, and its
+current is taken back out of the node current.
+
+7.2 Polynomial over the whole sweep of node 2
+---------------------------------------------
+
+Node 2's sweep reaches 0.95 V, where the pair copies cut off, and a
+seventh-order fit over all of it missed its points by 28 % of the largest
+port current and gave 1.5 dB more distortion than a fit to 0.5 V. Every fit now stops at
+0.5 V, which covers the node swing up to the full scale of the dynamic
+range, and the fit's worst miss is a row of the model (model_fit, 1 %).
+
+7.3 A folded node under the planted fault
+-----------------------------------------
+
+With the averaging pair's second device on the wrong input
+(tests/faults/average_subtraction.patch) node 1's common-mode loop gives way
+at 80 mV under the sweep, and the node voltage folds back as the drive
+rises. The model first stopped with an error there, which a fault run
+counts as a crash, not a catch. The fit now runs on the points sorted by
+voltage, and its residual (17 % at tt) and the model's THD (-32.4 dBc)
+report the fault.
+
+7.4 Power read during the tuning loop's settling
+------------------------------------------------
+
+The power bench averaged the supply current from 8 us to 10 us after the
+ramp, while the tuning loop was still settling, and read 5 % low (0.852 mW
+against 0.896 mW at the DC point of the schematic). It now runs 50 us and
+averages from 40 us, after every loop has settled (startup bench).
+
+7.5 d_cosim output delay
+------------------------
+
+A d_cosim delay of exactly 100 ps gave "output scheduled with impossible
+delay", because the first time step of the function bench is also 100 ps.
+The logic's clock-to-output delay is 150 ps.
+
+7.6 Gain-stage copies of the common-mode loops in triode
+--------------------------------------------------------
+
+The operating-point record (doc/operating_points.rst, schematic) finds the
+gain-stage copies XCS and XCR of every cm_feedback cell 40 mV to 88 mV below
+the model's own saturation voltage at tt, slow and ss, 85 C, 1.08 V. The
+cascode gate leaves about 0.22 V across them, against a Vdsat of 0.22 V to
+0.30 V at IC 17. Both copies sit at one drain voltage behind their
+cascodes, so the loop still works and every row holds, but the copy ratio
+then depends on the cascodes' Vgs match as well. A larger Vsd needs the
+same amount from the cascode or from the injector's Vsg at GAIN, which
+leaves about 0.5 V for both devices at tt. The case is not mended yet.

@@ -234,7 +234,7 @@ class FilterModel:
         time, output = self.tone(amplitude, frequency_hz, periods)
         return spectrum.thd_dbc(time, output, frequency_hz, measured)
 
-    def full_scale(self, frequency_hz, limit_dbc=-40.0, low=2e-6, high=60e-6, steps=12):
+    def full_scale(self, frequency_hz, limit_dbc=-40.0, low=0.1e-6, high=60e-6, steps=14):
         """Peak input at which the distortion reaches limit_dbc, by bisection in log amplitude."""
         def distortion(amplitude):
             try:

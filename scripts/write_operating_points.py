@@ -159,9 +159,8 @@ def main(output):
                      "at the operating point at tt, 27 C and 1.2 V. The table below compares the sum with "
                      "the current of the supply source in the same run.")
     lines += table(("Block", "Part", "Current (uA)", "Power (uW)", "Share (%)"), rows)
-    lines += paragraph("The power bench gives 0.832 mW at typical (sign-off run of commit 8d16735, extracted "
-                       "core). It averages the supply current from 8 us to 10 us after power-up, while this "
-                       "record is the settled DC operating point.")
+    lines += paragraph("This record is the schematic. The power bench reads the extracted core, averaged from "
+                       "40 us to 50 us after power-up.")
 
     # devices close to triode
     low = [(name, path, margin) for name, *_ in CORNERS for path, margin in results[name][1]]
