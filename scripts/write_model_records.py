@@ -22,19 +22,25 @@ FIGURE = re.compile(r"^(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)$")
 
 
 def run(corner):
-    """Figures that the bench printed at one corner, and its status line."""
+    """Figures that the bench printed at one corner, and its status.
+
+    signoff's summary line shortens long lists, so the figures are read
+    from the bench's own log, which each run writes afresh.
+    """
+    log = ROOT / "build" / "signoff" / "records.sim.model_records" / "spec" / "model_records" / corner / "command.log"
+    log.unlink(missing_ok=True)
     command = ["signoff", "sim", CONFIG, "model_records", "--corner", corner]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = (result.stdout + result.stderr).splitlines()
-    line = next((line for line in lines if line.startswith(f"model_records {corner}:")), None)
-    if result.returncode != 0 or line is None:
+    if result.returncode != 0 or not log.is_file():
         return {}, "bench failed: " + (lines[-1] if lines else "no output")
     figures = {}
-    for field in line.split(":", 1)[1].split(","):
-        match = FIGURE.match(field.strip())
-        if not match:
-            return {}, f"unparsed figure {field.strip()!r}"
-        figures[match.group(1)] = float(match.group(2))
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.replace(" = ", "=").strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        return {}, f"no figures in {log}"
     return figures, "ran"
 
 
@@ -48,6 +54,13 @@ def table(header, rows):
 
 def value(figures, name, digits=2):
     return f"{figures[name]:.{digits}f}" if name in figures else "not computed"
+
+
+def harmonic(figures, name):
+    """Harmonics under the integration's floor of about -150 dBc read as such."""
+    if name not in figures:
+        return "not computed"
+    return "under -150" if figures[name] < -150 else f"{figures[name]:.1f}"
 
 
 def main():
@@ -88,8 +101,8 @@ def main():
     lines += ["2 Spectrum of the 8 uA tone", "===========================", "",
               "The harmonics below are read from 32 whole periods of the model's output after 8 periods of "
               "settling.", ""]
-    rows = [[f"{harmonic}"] + [value(results[corner][0], f"h{harmonic:02d}_dbc", 1) for corner, _ in CORNERS]
-            for harmonic in range(2, 16)]
+    rows = [[f"{number}"] + [harmonic(results[corner][0], f"h{number:02d}_dbc") for corner, _ in CORNERS]
+            for number in range(2, 16)]
     lines += table(["Harmonic"] + [f"{corner} (dBc)" for corner, _ in CORNERS], rows)
 
     lines += ["3 Noise by block", "================", "",
