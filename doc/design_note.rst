@@ -70,7 +70,7 @@ PMOS average source is 10 um by 2 um and its node may swing 60 mV.
 
 ==============  =====  ======  =====  ====  =========  ======  ========  ============  ========
 Corner          G/uS   VTUNE   I/uA   IC    PMOS need  PMOS    Average   Across swing  Vt less
-                                            (V)        has     pair need (V)           50 mV
+                                            (V)        has     need (V)  (V)           50 mV
 ==============  =====  ======  =====  ====  =========  ======  ========  ============  ========
 tt 27 C 1.2 V   65.0   0.462   7.2    9.0   0.219      0.678   0.235     0.071         0.157
 ss -40 C 1.08   71.5   0.512   6.4    9.4   0.180      0.508   0.185     0.065         0.245
@@ -212,15 +212,152 @@ typical. The extracted figures of the filter are in the README.
 7 Power and area
 ================
 
-The repairs of this section raised the power at typical from 0.628 mW to
-0.832 mW (sign-off run of commit 8d16735), against the 1.5 mW limit. Most of
-it is the replica, which now draws twice the current, and its 32 reference
-units. The common-mode loops' larger devices add about 3,200 um2 of gate
+The mismatch repairs of section 5 raised the power at typical from
+0.628 mW to 0.832 mW (sign-off run of commit 8d16735), against the 1.5 mW
+limit. Most of it is the replica, which now draws twice the current, and
+its 32 reference units. That bench read the supply while the tuning loop
+was still settling (doc/failures.rst 7.4). Read from 40 us to 50 us it
+gives 0.876 mW (sign-off run of commit 0d655a9), and the schematic's
+settled operating point gives 0.896 mW, split by block in the datasheet. The common-mode loops' larger devices add about 3,200 um2 of gate
 area, and the replica and its references about 1,300 um2. The drawn core is
 0.130 mm2.
 
-8 Open items
-============
+8 Filter model
+==============
+
+The model (model/filter_model.py) writes the ladder as node equations in
+differential quantities, P less N, with the capacitor nodes 1 to 3 (node 1
+is the input) and node 4, the output into the ADC::
+
+    C dv/dt + G v + n(v) = b i_in
+    i_out = (g_adc + c_adc d/dt) v4
+
+G and C sum the admittance of every port of every integrator onto the node
+that the port sits on, so a node's conductance collects its own
+termination, the drains of the neighbours' outputs and the loss
+cancellation together. The source (1 MOhm and 0.25 pF a side), the wiring
+of filter_core (15 fF a node side) and the ADC (2 kOhm and 1 pF a side) are
+read from the benches' netlists. n(v) holds the terms above the first of
+each port's fitted polynomial.
+
+Every parameter comes from block simulations that the model bench runs at
+the corner and trim code of the comparison (model/blocks.py). Each
+integrator is simulated with the schematic bias generator and tuning loop.
+Its own node is joined to its other phase through two sources in series,
+which fix the differential voltage and leave the common mode to the
+integrator's own loop, and its other ports are held at VTUNE (the output at
+0.6 V) by sources. The simulations are listed below.
+
+============  =====================================================  ==================================
+Simulation    Drive                                                  Parameter
+============  =====================================================  ==================================
+Admittance    1 V of differential AC on each port in turn,            G (real part at 10 kHz) and C
+              10 kHz to 100 MHz                                       (slope of the imaginary part to
+                                                                      20 MHz)
+Transfer      floating current into the own node, up to 20 uA each    seventh-order polynomial of each
+              way, common-mode loop closed, 50 kOhm across the node   port's current against the node
+                                                                      voltage, within 0.5 V
+Noise         1 Ohm sense resistors on every port                     short-circuit noise current
+                                                                      density of each port
+============  =====================================================  ==================================
+
+The edge comes from G and C alone. The distortion comes from integrating
+the state equations over eight periods of the tone and reading the last
+four, as the thd bench reads the transistors. The noise refers each port's
+density to the input through the ladder, with every port taken as an
+independent source. Full scale, for the dynamic range, is the peak input
+current at which the model's THD at 500 kHz reaches -40 dBc, the
+specification's distortion limit. The noise is the model's input-referred
+noise from 10 kHz to 4.2 MHz, and the dynamic range is the full scale's rms
+value over that noise.
+
+The table below compares the model with one AC run and one 14 us transient
+of the whole filter at each corner, at the reset code and the corner's own
+supply and temperature (model bench in the sign-off run of commit 0d655a9, extracted core).
+
+=========================================  ========  ========  ========
+Figure                                     Typical   Slow      Fast
+=========================================  ========  ========  ========
+Model edge (MHz)                           4.200     3.603     4.894
+Transistor edge, one AC run (MHz)          4.197     3.602     4.887
+Edge error (%)                             0.07      0.04      0.13
+Node-2 residual conductance (% of G)       +0.71     +0.11     +2.14
+Node-2 voltage against the filter (%)      0.05      0.12      0.12
+Largest miss of the polynomials (%)        0.31      0.69      0.01
+Model THD, 8 uA at 500 kHz (dBc)           -59.0     -49.6     -67.7
+Model THD less the transistors' (dB)       -0.76     +1.04     -2.22
+Model input noise (nA rms)                 20.8      18.0      24.5
+Full scale at -40 dBc (uA peak)            21.7      13.2      34.4
+Dynamic range (dB)                         57.4      54.3      60.0
+=========================================  ========  ========  ========
+
+The model's node 2 follows the same node of the whole filter within the
+figures in the table through the passband, so the node conductances that it
+builds from the blocks hold in place. The residual node-2 conductance at
+the fast corner is +2.1 % of G at the reset code, outside the plus or minus
+1 % that the plan budgets, and the ripple row still holds there.
+
+With the averaging pair's second device on the wrong input
+(tests/faults/average_subtraction.patch) the model reads -32.4 dBc at tt,
+the transistors -10.9 dBc, and the fit misses its points by 17 %, so the
+model's nonlinearity follows the circuit. Records that take too long for
+CI are made by ``make model-records`` and kept in doc/model_records.rst.
+
+9 Trim control
+==============
+
+trim_control (rtl/trim_control.sv) registers the trim code from its pins
+and drives the 16 tap-select lines of the trim ladder. Its ports are listed
+below.
+
+=========  =========  ===========================================================
+Port       Direction  Description
+=========  =========  ===========================================================
+clk        input      register clock, up to 50 MHz, may stop at any time
+rst_n      input      asynchronous reset, active low, selects tap 8 at once
+trim[3:0]  input      trim code, asynchronous to clk and quasi-static
+sel[15:0]  output     tap select, one flip-flop a line, exactly one line high
+=========  =========  ===========================================================
+
+The reset is released through two flip-flops, and the code passes a
+two-flop synchroniser. A code is taken only when two successive
+synchronised samples agree, so a code whose bits change at different times
+across a clock edge gives one wrong sample at most, which is never taken.
+The select lines change together on one clock edge, and they hold their
+state while the clock is stopped. The timing is listed below in rising
+clock edges.
+
+===============================================  ===================
+Event                                            Latency
+===============================================  ===================
+rst_n falls                                      tap 8 at once
+rst_n rises                                      code path released
+                                                 on the second edge
+new code on the pins (after release)             on SEL at the
+                                                 fourth edge
+pins change while the clock is stopped           no change on SEL
+===============================================  ===================
+
+The logic bench (benches/logic.py) runs the Icarus testbench
+tb/trim_control_tb.sv against a behavioural model (tb/trim_control_model.sv)
+through the case list tests/cases/trim_control_cases.txt. It covers the
+reset test, which fails on any X or Z output, every code in both
+directions and every ordered pair, codes skewed across an edge followed by
+a stopped clock, and a clock stopped in every state. The function bench
+runs the same RTL through d_cosim, with the clock running only through
+reset release and the synchroniser, and every SEL line is checked from
+1.2 us to the end of the 40 us run.
+
+The flow (flow/run.sh, the kit's stock OpenROAD flow) takes the RTL to a
+routed layout of 77 cells at CORNERS = slow fast, with a 5 % derate, a
+0.1 ns hold margin and a 20 ns clock. The worst setup slack is 8.89 ns at the slow corner, on the sel outputs'
+budget, the worst hold slack 0.145 ns at the fast corner, and the routed
+layout has no DRC, antenna, slew, capacitance or fanout violation (flow
+bench in the same run). The kit's density rules are not counted, because a
+block of 118 um cannot meet them alone.
+
+10 Open items
+=============
 
 The items below are known and not yet closed. Each figure names its source.
 
@@ -234,5 +371,10 @@ The items below are known and not yet closed. Each figure names its source.
   At ss, -40 C, 1.32 V it limit-cycles at code 0 (doc/failures.rst 6.2).
 * The wired-across swing at the fast corner exceeds the pair-length rule by
   9 mV (section 3).
+* The gain-stage copies of every common-mode loop work 40 mV to 88 mV
+  inside triode by the model's vdss (schematic, doc/operating_points.rst,
+  doc/failures.rst 7.6).
+* The residual node-2 conductance at the fast corner is +2.1 % of G at the
+  reset code (model bench), against the plan's 1 %.
 * The differential-difference pair reads the differential swing as common
   mode (square law), which sets the distortion at -56 to -59 dBc.

@@ -60,19 +60,15 @@ def holds(cell, drive=None, sense=False, free=False):
         hold = "vhout" if node == 4 else "vhold"
         if index == 0 and free:
             continue
-        if sense:
-            if index == 0:
-                lines += [f"R{net}p    {net}p    {net}m    {SENSE_OHM}  noisy=0",
-                          f"R{net}n    {net}m    {net}n    {SENSE_OHM}  noisy=0"]
-            else:
-                lines += [f"R{net}p    {net}p    {hold}    {SENSE_OHM}  noisy=0",
-                          f"R{net}n    {net}n    {hold}    {SENSE_OHM}  noisy=0"]
-        elif index == 0:
-            lines += [f"V{net}p    {net}p    {net}m    dc 0 ac {ac}",
-                      f"V{net}n    {net}m    {net}n    dc 0 ac {ac}"]
+        if index == 0:
+            ends, levels = [(f"{net}p", f"{net}m"), (f"{net}m", f"{net}n")], (ac, ac)
         else:
-            lines += [f"V{net}p    {net}p    {hold}    dc 0 ac {ac}",
-                      f"V{net}n    {net}n    {hold}    dc 0 ac {-ac}"]
+            ends, levels = [(f"{net}p", hold), (f"{net}n", hold)], (ac, -ac)
+        for side, (first, second), level in zip("pn", ends, levels):
+            if sense:
+                lines.append(f"R{net}{side}    {first}    {second}    {SENSE_OHM}  noisy=0")
+            else:
+                lines.append(f"V{net}{side}    {first}    {second}    dc 0 ac {level}")
     return "\n".join(lines)
 
 

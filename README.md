@@ -40,14 +40,16 @@ devices' gates are the nodes, so VTUNE sets their current and with it G.
 ## 2 Results
 
 All figures below come from the `signoff run signoff/ladder_filter.toml`
-that `.ci/run` made on a clean clone of commit 8d16735 (about 7 minutes in all). The three integrators
-are drawn and simulated as extracted (capacitance only), and the bias
-generator and tuning loop are schematic. Typical is tt, 1.2 V, 27 C; slow is
-ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs
-passives. Trim is chosen at 27 C and 1.2 V with each corner's process and
-passives and held at the corner. The table lists every row of the
-specification and the rows of the design. Mismatch rows give the worst of
-30 dies at each corner.
+that `.ci/run` made on a clean clone of commit 0d655a9 (about 12 minutes in
+all). The three integrators are drawn and simulated as extracted
+(capacitance only), and the bias generator and tuning loop are schematic.
+Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives;
+fast is ff, 1.32 V, 85 C with bcs passives. Trim is chosen at 27 C and
+1.2 V with each corner's process and passives and held at the corner. The
+table lists every row of the specification and the rows of the design.
+Mismatch rows give the worst of 30 dies at each corner. The model rows
+come from the filter model, whose parameters come from block simulations
+of the extracted integrators at the same corner, at the reset code.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -63,41 +65,51 @@ specification and the rows of the design. Mismatch rows give the worst of
 | Tuning loop phase margin (deg) | at least 55 | 68.3 | 75.2 | 68.7 | met |
 | Common-mode loop phase margin (deg) | at least 50 | 62.1 | 62.6 | 61.2 | met |
 | Reference current after both ramps (uA) | at least 1 | 5.57 | 3.48 | 8.41 | met |
-| Power (mW) | at most 1.5 | 0.832 | | | met, typical |
-| 1 MHz gain after power-up (dB) | -1 to 1 | -0.050 | 0.087 | -0.249 | met |
+| Power (mW) | at most 1.5 | 0.876 | | | met, typical |
+| 1 MHz gain after power-up, logic in d_cosim (dB) | -1 to 1 | -0.050 | 0.087 | -0.249 | met |
+| Model edge against transistors (%) | at most 3 | 0.07 | 0.04 | 0.13 | met, model |
+| Dynamic range on the model (dB), stretch | at least 50 | 57.4 | 54.3 | 60.0 | met, model |
+| Logic testbench failures | 0 | 0 | | | met, Icarus |
+| Setup and hold slack at slow and fast, 5 % derate (ns) | at least 0 | 8.89 and 0.145 | | | met, OpenROAD |
+| Routing violations | 0 | 0 | | | met, OpenROAD |
 | Node common-mode offset (mV), design | at most 2 | 0.34 | 0.88 | 0.84 | met |
 | VTUNE after both ramps (V), design | 0.3 to 0.8 | 0.474 | 0.504 | 0.475 | met |
 | VTUNE at codes 0 and 15, ss 85 C 1.08 V (V), design | 0.3 to 0.8 | | 0.492 to 0.619 | | met |
+| SEL lines off code 8 in the function run, design | 0 | 0 | 0 | 0 | met |
+| Model THD at 8 uA, code 8 (dBc), design | at most -40 | -59.0 | -49.6 | -67.7 | met, model |
+| Model THD less the transistors' (dB), design | -6 to 6 | -0.76 | 1.04 | -2.22 | met |
+| Largest miss of the model's polynomials (%), design | at most 1 | 0.31 | 0.69 | 0.01 | met, model |
 | Edge of every die after trim (MHz), design | 3.906 to 4.494 | 4.13 to 4.26 | 4.17 to 4.36 | 4.04 to 4.17 | met |
 | Ripple of every die after trim (dB), design | at most 0.6 | 0.37 | 0.44 | 0.35 | met |
 | Attenuation of every die after trim (dB), design | at least 28 | 30.6 | 31.0 | 29.4 | met |
 | Node offset of every die (mV), design | at most 5 | 3.6 | 7.0 | 4.1 | not met, pending |
 | Untrimmed edge sigma over 30 dies (%), design | reported | 1.51 | 1.60 | 1.42 | reported |
 | DC output offset, mean, sigma, worst (uA), design | reported | 0.05, 1.24, 2.13 | 0.07, 1.33, 2.25 | 0.06, 1.17, 1.99 | reported |
-| Model edge against transistors (%) | at most 3 | | | | open, no model yet |
-| Dynamic range on the model (dB), stretch | at least 50 | | | | open, no model yet |
-| Logic bench, slack and routing | 0 failures, no negative slack | | | | open, no logic yet |
 
 The verdict of that run is SIGNOFF OPEN. Every specification row is met at
 every corner on the extracted core. What stands in signoff/pending is the
-model and the trim logic, not built yet, the node offset of the mismatch
-dies, which misses its own 5 mV bar in 1 of 90 dies, and two crossings of
-the tuning loop (doc/crossings.rst). Each drawn integrator has its own
-configuration (signoff/integrator_*.toml) with DRC, LVS, extraction and a
-row on the block, and all three pass. The trimmed AC response at typical,
-on the schematic, is shown below (drawn by `make plots`).
+node offset of the mismatch dies, which misses its own 5 mV bar in 1 of 90
+dies, and two crossings of the tuning loop (doc/crossings.rst). Each drawn
+integrator has its own configuration (signoff/integrator_*.toml) with DRC,
+LVS, extraction and a row on the block, and all three pass. The planted
+faults each fail their item: a missing start-up branch (bias_startup), a
+broken average subtraction (the model's distortion row), a swapped
+common-centroid connection (LVS of integrator_c1) and a wrong reset code of
+trim_control (the logic testbench).
 
-![AC response](doc/ac_response.png)
+The datasheet (doc/datasheet.rst) gives the ports, operating conditions,
+every figure with its source, the headroom and inversion of every branch,
+power and noise by block and the trim procedure. The trimmed AC response at
+the three corners is shown below (drawn by `make datasheet-plots` from the
+run's own output).
+
+![AC response](doc/datasheet_response.png)
 
 The drawn integrator_c3, with its transconductor (left), its common-mode
 loop (right) and the node and C2 capacitors (top), is shown below
 (`make layout-plots`).
 
 ![integrator_c3](doc/layout_integrator_c3.png)
-
-The power is 0.832 mW against the 1.5 mW limit. The replica of the tuning
-loop takes twice its first current, which holds its share of the edge
-spread under mismatch to about 1 % sigma.
 
 ## 3 Ports
 
@@ -110,18 +122,38 @@ The ports of the analog top, ladder_filter, are listed below.
 | IOUTP, IOUTN | output | differential current into the ADC input, held at 0.55 V to 0.7 V by the ADC |
 | SEL0 to SEL15 | input | one-hot trim tap select; code 8 is the reset code, a higher code gives a higher edge |
 
+The trim logic, trim_control (rtl/trim_control.sv), drives SEL. Its ports
+are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | register clock, up to 50 MHz, may stop at any time |
+| rst_n | input | asynchronous reset, active low, selects tap 8 at once |
+| trim[3:0] | input | trim code, asynchronous to clk; taken when two synchronised samples agree |
+| sel[15:0] | output | one flip-flop a line, exactly one line high |
+
 ## 4 Use
 
-Two commands do all the set-up on a fresh machine with the PDK, ngspice,
-KLayout and signoff installed. `make` creates the Python environment, runs
-the filter's benches at the typical corner and prints their results table,
-and draws the AC response into doc/ac_response.png. `make test` runs the
-tests of the measurement code. `make layout` draws the core into
-build/layout/, and `make layout-plots` its pictures in doc/. `make signoff`
-runs the whole sign-off of the filter, and `.ci/run` runs the tests, draws
-the core and signs off every configuration in signoff/ as CI does.
-`make crossings` runs each block's shortest bench at the crossings outside
-CI and writes doc/crossings.rst.
+A fresh machine needs the PDK, ngspice with its d_cosim library for
+Icarus, Icarus Verilog, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts
+($FLOW_HOME) and signoff. `make` creates the Python environment, runs the
+filter's benches at the typical corner, prints their results table and
+draws the typical AC response into doc/ac_response.png.
+`make test` runs the tests of the measurement code, the model, the logic
+bench and the flow's report reader. `make layout` draws the core into
+build/layout/, and `make layout-plots` its pictures in doc/.
+`make logic-cosim` compiles trim_control for the function bench. `make
+signoff` runs the whole sign-off of the filter, and `.ci/run` runs the
+tests, draws the core, compiles the logic and signs off every
+configuration in signoff/ as CI does.
+
+Records too long for CI are make targets, run outside CI, whose results
+are committed with their generators: `make crossings` (doc/crossings.rst),
+`make model-records` (doc/model_records.rst, linearity, spectrum, noise by
+block, edge against temperature and trim code on the model), `make
+op-records` (doc/operating_points.rst, headroom and inversion of every
+branch and power by block) and `make datasheet-plots` (the datasheet's
+curves, from the run folders that `make signoff` leaves in build/).
 
 The project needs `signoff`, the sign-off tool of this workplace, which
 runs the benches at every corner and holds each figure to the specification.
@@ -145,5 +177,11 @@ The folders of the project are listed below.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | KLayout scripts of the drawn core |
 | crossings/ | the corners of the crossings run |
-| tests/ | tests of the measurements, test cases and planted faults |
-| doc/ | design note, design review, design failures and plots |
+| model/ | the filter model and the block simulations that give its parameters |
+| rtl/ | trim_control in SystemVerilog, and its wrapper for d_cosim |
+| tb/ | the self-checking Icarus testbench of trim_control and its reference model |
+| flow/ | the OpenROAD flow of trim_control: configuration, constraints and script |
+| records/ | the configuration of the records made outside CI |
+| scripts/ | record writers and plot scripts |
+| tests/ | tests of the measurements and the model, test cases and planted faults |
+| doc/ | datasheet, design note, design review, design failures, records and plots |
