@@ -25,9 +25,9 @@ XDR2  REFERENCE      VREF           VSS            VSS  sg13_lv_nmos  w=6u     l
 * this kit (by half at 32 um), so wide devices use 4 um fingers.
 * The copy ratio error of XCS and XCR is an offset at the nodes, so the
 * loads and copies are long. L = 4 um halves the error of L = 2 um.
-* eight 4u/4u fingers, IC 12
+* eight 4u/4u fingers, IC 18
 XLS   SENSE          SENSE          VDD            VDD  sg13_lv_pmos  w=32u    l=4u  ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
-* eight 4u/4u fingers, IC 12
+* eight 4u/4u fingers, IC 18
 XLR   REFERENCE      REFERENCE      VDD            VDD  sg13_lv_pmos  w=32u    l=4u  ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
 
 * ----------------------------------------------------------------------
@@ -42,14 +42,15 @@ XCR   REFERENCE_TOP  REFERENCE      VDD            VDD  sg13_lv_pmos  w=4u     l
 * Both copies are cascoded, so their drains sit at one voltage and their
 * ratio errors cancel at any level of GAIN. The cascode gate current
 * follows the DDA current, which keeps about 0.2 V across each copy and
-* each cascode from ss, -40 C to ff, 85 C.
+* each cascode from ss, -40 C to ff, 85 C. That leaves the copies 40 mV to
+* 90 mV inside triode by the model's own Vdsat, with equal drains.
 * IC 25, sets the cascode gate
 XKB   CASCODE_BIAS   CASCODE_BIAS   VDD            VDD  sg13_lv_pmos  w=1u     l=2u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 * quarter of a pair copy
 XKT   CASCODE_BIAS   VREF           VSS            VSS  sg13_lv_nmos  w=0.25u  l=1u  ng=1  as=0.085p  ad=0.085p  ps=1.18u   pd=1.18u
-* two 8u/1u fingers, IC 0.8
+* two 8u/1u fingers, IC 1.1
 XKS   GAIN           CASCODE_BIAS   SENSE_TOP      VDD  sg13_lv_pmos  w=16u    l=1u  ng=2  as=5.44p   ad=5.44p   ps=33.36u  pd=33.36u
-* two 8u/1u fingers, IC 0.8
+* two 8u/1u fingers, IC 1.1
 XKR   CASCODE        CASCODE_BIAS   REFERENCE_TOP  VDD  sg13_lv_pmos  w=16u    l=1u  ng=2  as=5.44p   ad=5.44p   ps=33.36u  pd=33.36u
 
 * cascoded NMOS mirror
