@@ -285,4 +285,4 @@ def filter_model(corner, code, temp, vdd, large_signal=True):
         extra = (block.transfer(SWEEP_LIMIT_A), *block.noise()) if large_signal else ()
         parts.append(model.Block(cell, [node for _, node in ports], frequency, admittance, *extra))
     shunts, adc = passives()
-    return model.FilterModel(parts, shunts, [], adc)
+    return model.FilterModel(parts, shunts, adc)

@@ -82,24 +82,23 @@ class Block:
         inside = np.abs(voltage) <= self.swing
         self.polynomials = np.array([polynomial.polyfit(voltage[inside], current[inside], POLYNOMIAL_DEGREE)
                                      for current in currents])
+
+        # The linear term is left out of the large-signal part, because the
+        # small-signal conductance already carries it.
+        self.higher = self.polynomials.copy()
+        self.higher[:, :2] = 0.0
         fitted = np.array([polynomial.polyval(voltage[inside], coefficients) for coefficients in self.polynomials])
         self.fit_residual = float(np.max(np.abs(fitted - currents[:, inside]))
                                   / np.max(np.abs(currents[:, inside])))
 
     def nonlinear_current(self, own_voltage):
-        """Current into the block at each port beyond its small-signal part.
-
-        The linear term of the fit is left out, because the small-signal
-        conductance already carries it.
-        """
+        """Current into the block at each port beyond its small-signal part."""
         if self.polynomials is None:
             raise MeasurementError(f"{self.name}: no large-signal transfer was simulated")
         if np.any(np.abs(own_voltage) > self.swing):
             raise MeasurementError(f"{self.name}: node swing of {np.max(np.abs(own_voltage)):.3f} V "
                                    f"is beyond the fitted {self.swing:.3f} V")
-        higher = self.polynomials.copy()
-        higher[:, :2] = 0.0
-        return np.array([polynomial.polyval(own_voltage, coefficients) for coefficients in higher])
+        return np.array([polynomial.polyval(own_voltage, coefficients) for coefficients in self.higher])
 
 
 # ----------------------------------------------------------------------
@@ -117,8 +116,8 @@ class FilterModel:
     n(v) holds the blocks' higher-order terms.
     """
 
-    def __init__(self, blocks, shunts, bridges, adc):
-        """shunts: {node: (g, c)} per side; bridges: [(node, node, c)]; adc: (g, c) per side."""
+    def __init__(self, blocks, shunts, adc):
+        """shunts: {node: (g, c)} per side; adc: (g, c) per side."""
         self.blocks = blocks
         self.adc = adc
         self.conductance = np.zeros((NODES, NODES))
@@ -132,12 +131,6 @@ class FilterModel:
         for node, (conductance, capacitance) in shunts.items():
             self.conductance[node - 1, node - 1] += conductance
             self.capacitance[node - 1, node - 1] += capacitance
-        for first, second, capacitance in bridges:
-            a, b = first - 1, second - 1
-            self.capacitance[a, a] += capacitance
-            self.capacitance[b, b] += capacitance
-            self.capacitance[a, b] -= capacitance
-            self.capacitance[b, a] -= capacitance
         self.conductance[OUTPUT, OUTPUT] += adc[0]
         self.capacitance[OUTPUT, OUTPUT] += adc[1]
         self.inverse_capacitance = np.linalg.inv(self.capacitance)

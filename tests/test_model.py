@@ -42,7 +42,7 @@ def chain(own_currents=None, noise=None):
     first = block("first", [1, 2], [[G, 0], [-G, 0]], [[C, 0], [0, 0]], own_currents, noise)
     second = block("second", [2, 3], [[G, 0], [-G, 0]], [[C, 0], [0, 0]])
     third = block("third", [3, 4], [[G, 0], [-G, 0]], [[C, 0], [0, 0]])
-    return FilterModel([first, second, third], {}, [], (G, C))
+    return FilterModel([first, second, third], {}, (G, C))
 
 
 # ----------------------------------------------------------------------
@@ -66,19 +66,9 @@ def test_chain_of_three_poles_has_its_edge():
     assert model.gain_db(np.array([1e4]))[0] == pytest.approx(0.0, abs=1e-3)
 
 
-def test_bridge_capacitor_is_stamped_on_both_nodes():
-    model = chain()
-    bridged = FilterModel(model.blocks, {}, [(1, 3, 0.5e-12)], (G, C))
-    difference = bridged.capacitance - model.capacitance
-    assert difference[0, 0] == pytest.approx(0.5e-12)
-    assert difference[2, 2] == pytest.approx(0.5e-12)
-    assert difference[0, 2] == pytest.approx(-0.5e-12)
-    assert difference[1, 1] == 0
-
-
 def test_source_conductance_loads_node_one():
     model = chain()
-    loaded = FilterModel(model.blocks, {1: (G, 0.0)}, [], (G, C))
+    loaded = FilterModel(model.blocks, {1: (G, 0.0)}, (G, C))
     # the source takes half the input current at DC
     assert loaded.gain_db(np.array([1e4]))[0] == pytest.approx(20 * np.log10(0.5), abs=1e-3)
 
