@@ -122,13 +122,21 @@ wrdata settled.txt all
 SETTLE_BODY = "Iin      iinn     iinp     dc 0" + SETTLE_CONTROL
 
 
-def settled_nodeset(corner, temp, vdd, code, folder):
-    """.nodeset of every node at its voltage after a power-up transient."""
-    deck = corner.deck(f"power-up, code {code}", SETTLE_BODY, temp, vdd, code, supply="pwl(0 0 1u {vdd})")
+POWER_UP = "pwl(0 0 1u {vdd})"
+
+
+def powered_up_nodeset(deck, folder):
+    """.nodeset of every node at its voltage at the end of a power-up deck (SETTLE_CONTROL)."""
     (folder / "settled.txt").unlink(missing_ok=True)
     ngspice.run(deck, folder, "settle", {})
     nodes = ngspice.settled_nodes(folder / "settled.txt")
     return ".nodeset\n" + "\n".join(f"+ v({node})={value:.6g}" for node, value in nodes.items())
+
+
+def settled_nodeset(corner, temp, vdd, code, folder):
+    """.nodeset of every node at its voltage after a power-up transient."""
+    deck = corner.deck(f"power-up, code {code}", SETTLE_BODY, temp, vdd, code, supply=POWER_UP)
+    return powered_up_nodeset(deck, folder)
 
 
 AC_BODY = """

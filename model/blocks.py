@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from measure import ngspice
-from measure.bench import ROOT, SETTLE_CONTROL
+from measure.bench import POWER_UP, ROOT, SETTLE_CONTROL, powered_up_nodeset
 from measure.wrdata import MeasurementError
 from model import filter_model as model
 
@@ -143,7 +143,7 @@ class Block:
         self.folder = corner.folder / f"{cell}_code{code:02d}_{temp:g}C_{vdd:g}V"
         self.nodeset = ""
 
-    def deck(self, title, body):
+    def deck(self, title, body, supply="{vdd}"):
         return "\n".join([
             f"* {title}",
             self.corner.models(self.temp, self.vdd),
@@ -152,7 +152,7 @@ class Block:
             f".include {ROOT / 'spice' / (self.cell + '.spice')}",
             f".include {ROOT / 'benches' / 'integrator_fixture.spice'}",
             f".param code = {self.code}",
-            "Vdd      vdd      0        {vdd}",
+            f"Vdd      vdd      0        {supply}",
             instance(self.cell),
             self.nodeset,
             body,
@@ -163,12 +163,8 @@ class Block:
     def run(self, name, body, outputs):
         """Run one analysis; Newton starts from a settled power-up of the block."""
         if not self.nodeset:
-            settle = self.deck(f"{self.cell} power-up", holds(self.cell) + "\n" + SETTLE_CONTROL)
-            settle = settle.replace("Vdd      vdd      0        {vdd}", "Vdd      vdd      0        pwl(0 0 1u {vdd})")
-            (self.folder / "settled.txt").unlink(missing_ok=True)
-            ngspice.run(settle, self.folder, "settle", {})
-            nodes = ngspice.settled_nodes(self.folder / "settled.txt")
-            self.nodeset = ".nodeset\n" + "\n".join(f"+ v({node})={value:.6g}" for node, value in nodes.items())
+            settle = self.deck(f"{self.cell} power-up", holds(self.cell) + "\n" + SETTLE_CONTROL, POWER_UP)
+            self.nodeset = powered_up_nodeset(settle, self.folder)
         return ngspice.run(self.deck(f"{self.cell} {name}", body), self.folder, name, outputs)
 
     # ------------------------------------------------------------------
