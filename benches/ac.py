@@ -34,13 +34,19 @@ def main():
     corner = bench.Corner()
 
     # trim sweep at 27 C and 1.2 V
-    edges = [bench.edge_at(corner, code, bench.TRIM_TEMP, bench.TRIM_VDD, f"trim{code:02d}")
+    sweep = [bench.ac_response(corner, code, bench.TRIM_TEMP, bench.TRIM_VDD, f"trim{code:02d}")
              for code in range(bench.CODES)]
+    edges = [response.passband_edge(frequency, gain) for frequency, gain in sweep]
     code = response.nearest_code(edges, bench.TARGET_EDGE_HZ)
     bench.print_figure("trim_code", code)
     bench.print_figure("edge_untrimmed_mhz", edges[bench.RESET_CODE] / 1e6)
     for step in response.trim_steps(edges):
         bench.print_figure("step_pct", step)
+
+    # The code with the highest edge inside the window has the least stopband to spare.
+    top = response.highest_code_inside(edges, *bench.EDGE_WINDOW_HZ)
+    bench.print_figure("window_top_edge_mhz", edges[top] / 1e6)
+    bench.print_figure("window_top_atten_db", response.stopband_attenuation(*sweep[top]))
 
     # trimmed response at the corner
     frequency, gain = bench.ac_response(corner, code, corner.temp, corner.vdd, "trimmed")

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 TARGET_EDGE_HZ = 4.2e6
+EDGE_WINDOW_HZ = (3.906e6, 4.494e6)
 CODES = 16
 RESET_CODE = 8
 NOMINAL_STEP = 1.034

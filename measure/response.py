@@ -68,3 +68,14 @@ def nearest_code(edges, target):
         raise MeasurementError("trim edges must be positive values")
     error = np.abs(np.log(edges / target))
     return int(np.argmin(error))
+
+
+def highest_code_inside(edges, low, high):
+    """Code with the highest edge that still lies from low to high."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 1 or not np.all(np.isfinite(edges)) or np.any(edges <= 0):
+        raise MeasurementError("trim edges must be positive values")
+    inside = np.nonzero((edges >= low) & (edges <= high))[0]
+    if len(inside) == 0:
+        raise MeasurementError(f"no trim edge lies from {low:g} to {high:g}")
+    return int(inside[np.argmax(edges[inside])])

@@ -111,6 +111,22 @@ def test_nearest_code_both_orders():
     assert response.nearest_code([4.3e6, 4.0e6], EDGE_HZ) == 0
 
 
+def test_highest_code_inside_window_both_orders():
+    edges = 3.5e6 * 1.034 ** np.arange(16)
+    code = response.highest_code_inside(edges, 3.906e6, 4.494e6)
+    assert edges[code] <= 4.494e6 < edges[code + 1]
+    assert response.highest_code_inside(edges[::-1], 3.906e6, 4.494e6) == 15 - code
+    assert response.highest_code_inside([4.6e6, 4.4e6, 4.0e6], 3.906e6, 4.494e6) == 1
+    assert response.highest_code_inside([4.0e6, 4.4e6, 4.6e6], 3.906e6, 4.494e6) == 1
+
+
+def test_no_edge_inside_window_fails():
+    with pytest.raises(MeasurementError):
+        response.highest_code_inside([3.0e6, 3.5e6, 5.0e6], 3.906e6, 4.494e6)
+    with pytest.raises(MeasurementError):
+        response.highest_code_inside([4.2e6, np.nan], 3.906e6, 4.494e6)
+
+
 def test_bad_trim_edges_fail():
     with pytest.raises(MeasurementError):
         response.trim_steps([4.2e6])
