@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------
 """Transconductors T1, T2 and T3 of the core, drawn on drawing.py."""
 
+import math
+
 import pya
 
 from drawing import Block, outline, place, place_device, rect, snap, via, wire
@@ -13,8 +15,8 @@ from drawing import Block, outline, place, place_device, rect, snap, via, wire
 
 #              w      l     ng
 AVERAGE = {
-    "XMA":  (1.0,   1.0,  1),     # XMA1, XMA2
-    "XMD":  (10.0,  2.0,  1),     # XMD1, XMD2
+    "XMA":  (2.0,   2.0,  1),     # XMA1, XMA2
+    "XMD":  (10.0,  4.0,  2),     # XMD1, XMD2
     "XMS":  (1.0,   2.0,  1),
     "XMC":  (4.0,   2.0,  1),
     "XSA":  (40.0,  1.0,  10),    # XSA, XSB
@@ -22,21 +24,22 @@ AVERAGE = {
     "XSS":  (8.0,   2.0,  1),
 }
 RESISTOR = (2.0, 770.0)           # XRS rppd w, l
-OUTPUT_LENGTH = (1.0, 2.0)        # gm_output lenn, lenp
+OUTPUT_LENGTH = (2.0, 4.0)        # gm_output lenn, lenp
+FINGER = 8.0                      # widest PMOS finger
 
 # loss cancellation of integrator_l2
-LOSS = {"w": 0.29, "l": 1.0, "segments": 5, "wp": 0.445, "lp": 2.0}
+LOSS = {"w": 0.555, "l": 2.0, "segments": 5, "wp": 0.43, "lp": 4.0}
 
 #       cell                 node pair     outputs (instance, wn, wp, drain of XMP/XSP, of XMN/XSN)
 TRANSCONDUCTORS = {
-    "T1": ("transconductor_t1", ("N1P", "N1N"), [("XRS",  0.884, 8.49,  "N1P",   "N1N"),
-                                                 ("XT12", 0.75,  7.13,  "N2N",   "N2P")], False),
-    "T2": ("transconductor_t2", ("N2P", "N2N"), [("XT21", 1.31,  13.04, "N1P",   "N1N"),
-                                                 ("XT23", 1.31,  13.04, "N3N",   "N3P")], True),
-    "T3": ("transconductor_t3", ("N3P", "N3N"), [("XT32", 0.75,  7.13,  "N2P",   "N2N"),
-                                                 ("XRL",  0.896, 8.62,  "N3P",   "N3N"),
-                                                 ("XOA",  0.992, 9.99,  "IOUTN", "IOUTP"),
-                                                 ("XOB",  0.992, 9.99,  "IOUTN", "IOUTP")], False),
+    "T1": ("transconductor_t1", ("N1P", "N1N"), [("XRS",  1.785, 8.72,  "N1P",   "N1N"),
+                                                 ("XT12", 1.5,   7.49,  "N2N",   "N2P")], False),
+    "T2": ("transconductor_t2", ("N2P", "N2N"), [("XT21", 2.575, 12.99, "N1P",   "N1N"),
+                                                 ("XT23", 2.575, 12.99, "N3N",   "N3P")], True),
+    "T3": ("transconductor_t3", ("N3P", "N3N"), [("XT32", 1.5,   7.49,  "N2P",   "N2N"),
+                                                 ("XRL",  1.808, 8.85,  "N3P",   "N3N"),
+                                                 ("XOA",  1.964, 10.08, "IOUTN", "IOUTP"),
+                                                 ("XOB",  1.964, 10.08, "IOUTN", "IOUTP")], False),
 }
 
 # ----------------------------------------------------------------------
@@ -61,6 +64,10 @@ def _half(width):
 
 def _mos(width, length, fingers=1, **options):
     return dict({"w": _um(width), "l": _um(length), "ng": fingers}, **options)
+
+
+def _fingers(width):
+    return int(math.ceil(width / FINGER - 1e-6))
 
 
 def _unique(items):
@@ -129,7 +136,7 @@ def draw_transconductor(layout, name, height=None):
     # heights
     nmos_tallest = max([AVERAGE["XST"][0], AVERAGE["XMS"][0]] + [half[1] for half in halves]
                        + ([LOSS["w"]] if loss else []))
-    pmos_tallest = max([AVERAGE["XSS"][0], AVERAGE["XMC"][0]] + [source[1] for source in sources])
+    pmos_tallest = max([AVERAGE["XSS"][0], AVERAGE["XMC"][0]] + [source[1] / _fingers(source[1]) for source in sources])
     nmos_band = [RAIL + 0.6 + index * TRACK for index in range(len(nmos_drains))]
     nmos_bottom = nmos_band[-1] + 0.7
     gate_band = [nmos_bottom + nmos_tallest + 0.44 + 0.6 + index * TRACK for index in range(len(gate_nets))]
@@ -159,7 +166,7 @@ def draw_transconductor(layout, name, height=None):
 
     # pitches from the widest PCell of each row
     def widest(pcell, sizes):
-        return max(outline(layout, pcell, _mos(width, length)).width() for width, length in sizes)
+        return max(outline(layout, pcell, _mos(width, length, _fingers(width))).width() for width, length in sizes)
 
     nmos_pitch = 0.4 + widest("nmos", [half[1:3] for half in halves] + [(LOSS["w"], LOSS["l"])])
     bias_pitch = 0.5 + widest("nmos", [AVERAGE["XST"][:2], AVERAGE["XMS"][:2]])
@@ -279,18 +286,17 @@ def draw_transconductor(layout, name, height=None):
     pmos_table = [
         ("XAVG.XMC", "pmos", _mos(*AVERAGE["XMC"], gate="bottom"), 0, 0, "R0"),
         ("XAVG.XSS", "pmos", _mos(*AVERAGE["XSS"], gate="bottom"), 0, 1, "R0"),
-        ("DUMMY.L", "pmos", _mos(AVERAGE["XMD"][0], AVERAGE["XMD"][1], gate="bottom"), 0, 2, "R0"),
+        ("DUMMY.L", "pmos", _mos(*AVERAGE["XMD"], gate="bottom"), 0, 2, "R0"),
     ]
     for column, (device, width, length, drain) in enumerate(sources):
-        pmos_table.append((device, "pmos", _mos(width, length, gate="bottom"), 0, column + 3, "R0"))
-    pmos_table.append(("DUMMY.R", "pmos", _mos(AVERAGE["XMD"][0], AVERAGE["XMD"][1], gate="bottom"),
-                       0, len(sources) + 3, "R0"))
+        pmos_table.append((device, "pmos", _mos(width, length, _fingers(width), gate="bottom"), 0, column + 3, "R0"))
+    pmos_table.append(("DUMMY.R", "pmos", _mos(*AVERAGE["XMD"], gate="bottom"), 0, len(sources) + 3, "R0"))
     pmos = place(cell, pmos_table, (pmos_pitch, 0), (pmos_left, pmos_bottom - 0.31))
     rail_inside = vdd_bottom + RAIL / 2
 
     def to_vdd(device, terminal):
-        strip = device.box_of(terminal)
-        rect(cell, "Metal1", pya.DBox(strip.left, strip.top, strip.right, rail_inside))
+        for _, strip in device.boxes(terminal):
+            rect(cell, "Metal1", pya.DBox(strip.left, strip.top, strip.right, rail_inside))
 
     def up_to_band(device, net):
         strip = device.box_of("D")
@@ -309,8 +315,10 @@ def draw_transconductor(layout, name, height=None):
         dummy = pmos[device]
         to_vdd(dummy, "S")
         to_vdd(dummy, "D")
-        source, drain, gate = dummy.box_of("S"), dummy.box_of("D"), dummy.box_of("G")
-        rect(cell, "Metal1", pya.DBox(source.left, gate.bottom, drain.right, source.bottom))
+        strips = [box for _, box in dummy.boxes("S") + dummy.boxes("D")]
+        gate = dummy.box_of("G")
+        rect(cell, "Metal1", pya.DBox(min(strip.left for strip in strips), gate.bottom,
+                                      max(strip.right for strip in strips), strips[0].bottom))
 
     # gate lines, AVG across the row and PBIAS over XMC and XSS
     bars = [pmos[source[0]].box_of("G") for source in sources]
@@ -388,8 +396,10 @@ def draw_transconductor(layout, name, height=None):
     take("NBIAS", *nbias_range)
     take("PBIAS", *pbias_range)
     take("VREF", vref_gate.left + 0.3, vref_gate.right - 0.3)
+    # Signal pins start beyond PBIAS to keep clear of the node capacitor
+    # straps, which drop beside the block's inner edge.
     for net in _unique(gate_nets + output_nets):
-        take(net, LEFT + 0.5, min(nmos_right, pmos_right) - 0.5)
+        take(net, max(LEFT + 0.5, slots["PBIAS"] + SLOT), min(nmos_right, pmos_right) - 0.5)
 
     riser("NBIAS", nbias_y, "Metal1")
     riser("PBIAS", avg_y, "Metal1")

@@ -6,17 +6,17 @@
 
 * averaging pair
 * two halves, like a unit pair copy, IC 10 at typical
-XMA1A SUM   INP    VSS   VSS  sg13_lv_nmos  w=0.5u l=1u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
-XMA1B SUM   INP    VSS   VSS  sg13_lv_nmos  w=0.5u l=1u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
+XMA1A SUM   INP    VSS   VSS  sg13_lv_nmos  w=1u   l=2u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
+XMA1B SUM   INP    VSS   VSS  sg13_lv_nmos  w=1u   l=2u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 * two halves, other phase
-XMA2A SUM   INN    VSS   VSS  sg13_lv_nmos  w=0.5u l=1u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
-XMA2B SUM   INN    VSS   VSS  sg13_lv_nmos  w=0.5u l=1u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
+XMA2A SUM   INN    VSS   VSS  sg13_lv_nmos  w=1u   l=2u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
+XMA2B SUM   INN    VSS   VSS  sg13_lv_nmos  w=1u   l=2u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 
 * mirror diode
-* twice a unit average source, IC 8 at typical, L for gds and flicker noise
-XMD1  SUM   AVG    VDD   VDD  sg13_lv_pmos  w=10u  l=2u  ng=1  as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
+* twice a unit average source, IC 16 at typical, long and narrow for less gm and flicker noise
+XMD1  SUM   AVG    VDD   VDD  sg13_lv_pmos  w=10u  l=4u  ng=2  as=3.4p    ad=3.4p    ps=21.36u  pd=21.36u
 * second half of the diode, a separate device for matching
-XMD2  SUM   AVG    VDD   VDD  sg13_lv_pmos  w=10u  l=2u  ng=1  as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
+XMD2  SUM   AVG    VDD   VDD  sg13_lv_pmos  w=10u  l=4u  ng=2  as=3.4p    ad=3.4p    ps=21.36u  pd=21.36u
 
 * level shift
 * The diode closes through XRS, and a servo sets the current in it so that

@@ -13,16 +13,16 @@ XAVG  VDD  VSS  N1P  N1N  AVG1  NBIAS  PBIAS  VREF  gm_average
 
 * The average source widths are set so that each output's sources carry
 * exactly its pair copy's current at typical, which leaves no standing
-* common-mode current for the node's loop to absorb. A narrow copy
-* draws less than its share of the averaging pair.
+* common-mode current for the node's loop to absorb. The copies depart
+* from their width ratio by up to 3 %, so each width comes from simulation.
 
 * termination Rs, straight
-* 0.884 unit, trimmed so that node 1 totals G with the source's 1 uS
-XRS   VDD  VSS  N1P  N1N  AVG1  N1P  N1N  gm_output  wn=0.884u  wp=8.49u
+* 0.893 unit, trimmed so that node 1 totals G with the source's 1 uS
+XRS   VDD  VSS  N1P  N1N  AVG1  N1P  N1N  gm_output  wn=1.785u  wp=8.72u   ngp=2
 
 * into node 2, wired across
 * 0.75 unit, node 2 scaled by 0.75
-XT12  VDD  VSS  N1P  N1N  AVG1  N2N  N2P  gm_output  wn=0.75u   wp=7.13u
+XT12  VDD  VSS  N1P  N1N  AVG1  N2N  N2P  gm_output  wn=1.5u    wp=7.49u   ngp=1
 
 * common-mode loop
 XCM   VDD  VSS  N1P  N1N  VREF  NBIAS  cm_feedback
