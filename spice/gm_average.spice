@@ -13,10 +13,11 @@ XMA2A SUM   INN    VSS   VSS  sg13_lv_nmos  w=1u   l=2u  ng=1  as=0.34p   ad=0.3
 XMA2B SUM   INN    VSS   VSS  sg13_lv_nmos  w=1u   l=2u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 
 * mirror diode
-* twice a unit average source, IC 16 at typical, long and narrow for less gm and flicker noise
-XMD1  SUM   AVG    VDD   VDD  sg13_lv_pmos  w=10u  l=4u  ng=2  as=3.4p    ad=3.4p    ps=21.36u  pd=21.36u
+* twice a unit average source, IC 16 at typical, W/L 2.5 for less gm, L 3 um for
+* flicker noise; at 4 um its gate load on AVG costs the node-2 loop its margin
+XMD1  SUM   AVG    VDD   VDD  sg13_lv_pmos  w=7.5u  l=3u  ng=1  as=2.55p   ad=2.55p   ps=15.68u  pd=15.68u
 * second half of the diode, a separate device for matching
-XMD2  SUM   AVG    VDD   VDD  sg13_lv_pmos  w=10u  l=4u  ng=2  as=3.4p    ad=3.4p    ps=21.36u  pd=21.36u
+XMD2  SUM   AVG    VDD   VDD  sg13_lv_pmos  w=7.5u  l=3u  ng=1  as=2.55p   ad=2.55p   ps=15.68u  pd=15.68u
 
 * level shift
 * The diode closes through XRS, and a servo sets the current in it so that

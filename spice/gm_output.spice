@@ -2,7 +2,7 @@
 * gm_output.spice  one output of the transconductor
 * ----------------------------------------------------------------------
 
-.subckt gm_output VDD VSS INP INN AVG OUTP OUTN wn=2u lenn=2u wp=10u lenp=4u ngp=2
+.subckt gm_output VDD VSS INP INN AVG OUTP OUTN wn=2u lenn=2u wp=7.5u lenp=3u ngp=1
 
 * pair copy
 * Each copy is drawn as two halves in common centroid, and the replica

@@ -18,11 +18,11 @@ XAVG  VDD  VSS  N1P  N1N  AVG1  NBIAS  PBIAS  VREF  gm_average
 
 * termination Rs, straight
 * 0.893 unit, trimmed so that node 1 totals G with the source's 1 uS
-XRS   VDD  VSS  N1P  N1N  AVG1  N1P  N1N  gm_output  wn=1.785u  wp=8.72u   ngp=2
+XRS   VDD  VSS  N1P  N1N  AVG1  N1P  N1N  gm_output  wn=1.785u  wp=6.57u   ngp=1
 
 * into node 2, wired across
 * 0.75 unit, node 2 scaled by 0.75
-XT12  VDD  VSS  N1P  N1N  AVG1  N2N  N2P  gm_output  wn=1.5u    wp=7.49u   ngp=1
+XT12  VDD  VSS  N1P  N1N  AVG1  N2N  N2P  gm_output  wn=1.5u    wp=5.48u   ngp=1
 
 * common-mode loop
 XCM   VDD  VSS  N1P  N1N  VREF  NBIAS  cm_feedback

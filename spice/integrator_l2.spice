@@ -15,11 +15,11 @@ XAVG  VDD  VSS  N2P  N2N  AVG2  NBIAS  PBIAS  VREF  gm_average
 
 * into node 1, straight
 * 1.333 G, node 2 scaled by 0.75, width trimmed, gm grows faster than W
-XT21  VDD  VSS  N2P  N2N  AVG2  N1P  N1N  gm_output  wn=2.575u  wp=12.99u  ngp=2
+XT21  VDD  VSS  N2P  N2N  AVG2  N1P  N1N  gm_output  wn=2.575u  wp=9.47u   ngp=2
 
 * into node 3, wired across
 * 1.333 G, node 2 scaled by 0.75, width trimmed, gm grows faster than W
-XT23  VDD  VSS  N2P  N2N  AVG2  N3N  N3P  gm_output  wn=2.575u  wp=12.99u  ngp=2
+XT23  VDD  VSS  N2P  N2N  AVG2  N3N  N3P  gm_output  wn=2.575u  wp=9.47u   ngp=2
 
 * loss cancellation, wired across onto node 2
 * Five 2 um segments in series make a 0.056 unit copy, which would otherwise
@@ -39,9 +39,9 @@ XLN3  LN2  N2N   LN3  VSS  sg13_lv_nmos  w=0.555u l=2u  ng=1  as=0.228p  ad=0.22
 XLN4  LN3  N2N   LN4  VSS  sg13_lv_nmos  w=0.555u l=2u  ng=1  as=0.228p  ad=0.228p  ps=1.91u  pd=1.91u
 XLN5  LN4  N2N   VSS  VSS  sg13_lv_nmos  w=0.555u l=2u  ng=1  as=0.228p  ad=0.228p  ps=1.91u  pd=1.91u
 * matched to the stack's current, which falls short of its W/L
-XLSP  N2N  AVG2  VDD  VDD  sg13_lv_pmos  w=0.43u  l=4u ng=1  as=0.146p  ad=0.146p  ps=1.54u  pd=1.54u
+XLSP  N2N  AVG2  VDD  VDD  sg13_lv_pmos  w=0.305u l=3u ng=1  as=0.104p  ad=0.104p  ps=1.29u  pd=1.29u
 * matched to the stack's current
-XLSN  N2P  AVG2  VDD  VDD  sg13_lv_pmos  w=0.43u  l=4u ng=1  as=0.146p  ad=0.146p  ps=1.54u  pd=1.54u
+XLSN  N2P  AVG2  VDD  VDD  sg13_lv_pmos  w=0.305u l=3u ng=1  as=0.104p  ad=0.104p  ps=1.29u  pd=1.29u
 
 * common-mode loop
 XCM   VDD  VSS  N2P  N2N  VREF  NBIAS  cm_feedback
