@@ -8,7 +8,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import bench, saturation, spectrum  # noqa: E402
-from measure.wrdata import read_table  # noqa: E402
 
 # 4 uA on the floating source is 8 uA peak of differential current
 TONES = {
@@ -31,9 +30,10 @@ def full_scale(corner, code, name, devices):
     """One transient of an 8 uA peak tone; returns its output record and the least drain margin."""
     tone = TONES[name]
     probes = " ".join(probe for device in devices for probe in saturation.probes(device))
+    outputs = {"tran.txt": 2, "saturation.txt": 1 + 2 * len(devices)}
     tables, _ = corner.solve(f"full scale at {tone['hz']:g} Hz, code {code}", BODY.format(probes=probes, **tone),
-                             corner.temp, corner.vdd, code, name, {"tran.txt": 2})
-    table = read_table(corner.folder / name / "saturation.txt", 1 + 2 * len(devices))
+                             corner.temp, corner.vdd, code, name, outputs)
+    table = tables["saturation.txt"]
     margin, column = saturation.least_margin(table[:, 0], table[:, 1::2], table[:, 2::2], tone["start"])
     print(f"{name}: least drain margin {1e3 * margin:.1f} mV in {devices[column]}", file=sys.stderr)
     return tables["tran.txt"], margin

@@ -15,7 +15,7 @@ from drawing import Block, outline, place, place_device, rect, snap, via, wire
 
 #              w      l     ng
 AVERAGE = {
-    "XMA":  (2.0,   2.0,  1),     # XMA1, XMA2
+    "XMA":  (1.5,   1.5,  1),     # XMA1, XMA2
     "XMD":  (7.5,   3.0,  1),     # XMD1, XMD2
     "XMS":  (1.0,   2.0,  1),
     "XMC":  (4.0,   2.0,  1),
@@ -24,22 +24,22 @@ AVERAGE = {
     "XSS":  (8.0,   2.0,  1),
 }
 RESISTOR = (2.0, 770.0)           # XRS rppd w, l
-OUTPUT_LENGTH = (2.0, 3.0)        # gm_output lenn, lenp
+OUTPUT_LENGTH = (1.5, 3.0)        # gm_output lenn, lenp
 FINGER = 8.0                      # widest PMOS finger
 
 # loss cancellation of integrator_l2
-LOSS = {"w": 0.555, "l": 2.0, "segments": 5, "wp": 0.305, "lp": 3.0}
+LOSS = {"w": 0.44, "l": 1.5, "segments": 5, "wp": 0.325, "lp": 3.0}
 
 #       cell                 node pair     outputs (instance, wn, wp, drain of XMP/XSP, of XMN/XSN)
 TRANSCONDUCTORS = {
-    "T1": ("transconductor_t1", ("N1P", "N1N"), [("XRS",  1.785, 6.57,  "N1P",   "N1N"),
-                                                 ("XT12", 1.5,   5.48,  "N2N",   "N2P")], False),
-    "T2": ("transconductor_t2", ("N2P", "N2N"), [("XT21", 2.575, 9.47,  "N1P",   "N1N"),
-                                                 ("XT23", 2.575, 9.47,  "N3N",   "N3P")], True),
-    "T3": ("transconductor_t3", ("N3P", "N3N"), [("XT32", 1.5,   5.48,  "N2P",   "N2N"),
-                                                 ("XRL",  1.808, 6.66,  "N3P",   "N3N"),
-                                                 ("XOA",  1.964, 7.57,  "IOUTN", "IOUTP"),
-                                                 ("XOB",  1.964, 7.57,  "IOUTN", "IOUTP")], False),
+    "T1": ("transconductor_t1", ("N1P", "N1N"), [("XRS",  1.335, 6.55,  "N1P",   "N1N"),
+                                                 ("XT12", 1.125, 5.50,  "N2N",   "N2P")], False),
+    "T2": ("transconductor_t2", ("N2P", "N2N"), [("XT21", 1.945, 9.45,  "N1P",   "N1N"),
+                                                 ("XT23", 1.945, 9.45,  "N3N",   "N3P")], True),
+    "T3": ("transconductor_t3", ("N3P", "N3N"), [("XT32", 1.125, 5.50,  "N2P",   "N2N"),
+                                                 ("XRL",  1.353, 6.65,  "N3P",   "N3N"),
+                                                 ("XOA",  1.479, 7.61,  "IOUTN", "IOUTP"),
+                                                 ("XOB",  1.479, 7.61,  "IOUTN", "IOUTP")], False),
 }
 
 # ----------------------------------------------------------------------

@@ -6,11 +6,11 @@
 
 * averaging pair
 * two halves, like a unit pair copy, IC 10 at typical
-XMA1A SUM   INP    VSS   VSS  sg13_lv_nmos  w=1u   l=2u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-XMA1B SUM   INP    VSS   VSS  sg13_lv_nmos  w=1u   l=2u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
+XMA1A SUM   INP    VSS   VSS  sg13_lv_nmos  w=0.75u l=1.5u ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u
+XMA1B SUM   INP    VSS   VSS  sg13_lv_nmos  w=0.75u l=1.5u ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u
 * two halves, other phase
-XMA2A SUM   INN    VSS   VSS  sg13_lv_nmos  w=1u   l=2u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-XMA2B SUM   INN    VSS   VSS  sg13_lv_nmos  w=1u   l=2u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
+XMA2A SUM   INN    VSS   VSS  sg13_lv_nmos  w=0.75u l=1.5u ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u
+XMA2B SUM   INN    VSS   VSS  sg13_lv_nmos  w=0.75u l=1.5u ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u
 
 * mirror diode
 * twice a unit average source, IC 16 at typical, W/L 2.5 for less gm, L 3 um for

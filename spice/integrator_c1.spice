@@ -17,12 +17,12 @@ XAVG  VDD  VSS  N1P  N1N  AVG1  NBIAS  PBIAS  VREF  gm_average
 * from their width ratio by up to 3 %, so each width comes from simulation.
 
 * termination Rs, straight
-* 0.893 unit, trimmed so that node 1 totals G with the source's 1 uS
-XRS   VDD  VSS  N1P  N1N  AVG1  N1P  N1N  gm_output  wn=1.785u  wp=6.57u   ngp=1
+* 0.89 unit, trimmed so that node 1 totals G with the source's 1 uS
+XRS   VDD  VSS  N1P  N1N  AVG1  N1P  N1N  gm_output  wn=1.335u  wp=6.55u   ngp=1
 
 * into node 2, wired across
 * 0.75 unit, node 2 scaled by 0.75
-XT12  VDD  VSS  N1P  N1N  AVG1  N2N  N2P  gm_output  wn=1.5u    wp=5.48u   ngp=1
+XT12  VDD  VSS  N1P  N1N  AVG1  N2N  N2P  gm_output  wn=1.125u  wp=5.50u   ngp=1
 
 * common-mode loop
 XCM   VDD  VSS  N1P  N1N  VREF  NBIAS  cm_feedback

@@ -15,17 +15,17 @@ XAVG  VDD  VSS  N3P  N3N  AVG3  NBIAS  PBIAS  VREF  gm_average
 
 * into node 2, straight
 * 0.75 unit, node 2 scaled by 0.75
-XT32  VDD  VSS  N3P  N3N  AVG3  N2P    N2N    gm_output  wn=1.5u    wp=5.48u   ngp=1
+XT32  VDD  VSS  N3P  N3N  AVG3  N2P    N2N    gm_output  wn=1.125u  wp=5.50u   ngp=1
 
 * termination RL, straight
-* 0.904 unit, trimmed so that node 3 totals G
-XRL   VDD  VSS  N3P  N3N  AVG3  N3P    N3N    gm_output  wn=1.808u  wp=6.66u   ngp=1
+* 0.90 unit, trimmed so that node 3 totals G
+XRL   VDD  VSS  N3P  N3N  AVG3  N3P    N3N    gm_output  wn=1.353u  wp=6.65u   ngp=1
 
 * output to the ADC, wired across
-* 0.982 unit, the drain at 0.6 V raises gm by 2 %, centred over the corners
-XOA   VDD  VSS  N3P  N3N  AVG3  IOUTN  IOUTP  gm_output  wn=1.964u  wp=7.57u   ngp=1
+* 0.986 unit, the drain at 0.6 V raises gm by 2 %, centred over the corners
+XOA   VDD  VSS  N3P  N3N  AVG3  IOUTN  IOUTP  gm_output  wn=1.479u  wp=7.61u   ngp=1
 * second output for 2 G
-XOB   VDD  VSS  N3P  N3N  AVG3  IOUTN  IOUTP  gm_output  wn=1.964u  wp=7.57u   ngp=1
+XOB   VDD  VSS  N3P  N3N  AVG3  IOUTN  IOUTP  gm_output  wn=1.479u  wp=7.61u   ngp=1
 
 * common-mode loop
 XCM   VDD  VSS  N3P  N3N  VREF  NBIAS  cm_feedback

@@ -15,33 +15,33 @@ XAVG  VDD  VSS  N2P  N2N  AVG2  NBIAS  PBIAS  VREF  gm_average
 
 * into node 1, straight
 * 1.333 G, node 2 scaled by 0.75, width trimmed, gm grows faster than W
-XT21  VDD  VSS  N2P  N2N  AVG2  N1P  N1N  gm_output  wn=2.575u  wp=9.47u   ngp=2
+XT21  VDD  VSS  N2P  N2N  AVG2  N1P  N1N  gm_output  wn=1.945u  wp=9.45u   ngp=2
 
 * into node 3, wired across
 * 1.333 G, node 2 scaled by 0.75, width trimmed, gm grows faster than W
-XT23  VDD  VSS  N2P  N2N  AVG2  N3N  N3P  gm_output  wn=2.575u  wp=9.47u   ngp=2
+XT23  VDD  VSS  N2P  N2N  AVG2  N3N  N3P  gm_output  wn=1.945u  wp=9.45u   ngp=2
 
 * loss cancellation, wired across onto node 2
-* Five 2 um segments in series make a 0.056 unit copy, which would otherwise
+* Five 1.5 um segments in series make a 0.055 unit copy, which would otherwise
 * be narrower than the minimum width. Segments as long as the pair copies
 * keep their threshold, so the cancelled conductance tracks G over the
 * corners.
-* 0.555u/10u in 2 um segments, cancels the output conductance on node 2
-XLP1  N2N  N2P   LP1  VSS  sg13_lv_nmos  w=0.555u l=2u  ng=1  as=0.228p  ad=0.228p  ps=1.91u  pd=1.91u
-XLP2  LP1  N2P   LP2  VSS  sg13_lv_nmos  w=0.555u l=2u  ng=1  as=0.228p  ad=0.228p  ps=1.91u  pd=1.91u
-XLP3  LP2  N2P   LP3  VSS  sg13_lv_nmos  w=0.555u l=2u  ng=1  as=0.228p  ad=0.228p  ps=1.91u  pd=1.91u
-XLP4  LP3  N2P   LP4  VSS  sg13_lv_nmos  w=0.555u l=2u  ng=1  as=0.228p  ad=0.228p  ps=1.91u  pd=1.91u
-XLP5  LP4  N2P   VSS  VSS  sg13_lv_nmos  w=0.555u l=2u  ng=1  as=0.228p  ad=0.228p  ps=1.91u  pd=1.91u
-* 0.555u/10u in 2 um segments, other side
-XLN1  N2P  N2N   LN1  VSS  sg13_lv_nmos  w=0.555u l=2u  ng=1  as=0.228p  ad=0.228p  ps=1.91u  pd=1.91u
-XLN2  LN1  N2N   LN2  VSS  sg13_lv_nmos  w=0.555u l=2u  ng=1  as=0.228p  ad=0.228p  ps=1.91u  pd=1.91u
-XLN3  LN2  N2N   LN3  VSS  sg13_lv_nmos  w=0.555u l=2u  ng=1  as=0.228p  ad=0.228p  ps=1.91u  pd=1.91u
-XLN4  LN3  N2N   LN4  VSS  sg13_lv_nmos  w=0.555u l=2u  ng=1  as=0.228p  ad=0.228p  ps=1.91u  pd=1.91u
-XLN5  LN4  N2N   VSS  VSS  sg13_lv_nmos  w=0.555u l=2u  ng=1  as=0.228p  ad=0.228p  ps=1.91u  pd=1.91u
+* 0.44u/7.5u in 1.5 um segments, cancels the output conductance on node 2
+XLP1  N2N  N2P   LP1  VSS  sg13_lv_nmos  w=0.44u  l=1.5u ng=1  as=0.180p  ad=0.180p  ps=1.68u  pd=1.68u
+XLP2  LP1  N2P   LP2  VSS  sg13_lv_nmos  w=0.44u  l=1.5u ng=1  as=0.180p  ad=0.180p  ps=1.68u  pd=1.68u
+XLP3  LP2  N2P   LP3  VSS  sg13_lv_nmos  w=0.44u  l=1.5u ng=1  as=0.180p  ad=0.180p  ps=1.68u  pd=1.68u
+XLP4  LP3  N2P   LP4  VSS  sg13_lv_nmos  w=0.44u  l=1.5u ng=1  as=0.180p  ad=0.180p  ps=1.68u  pd=1.68u
+XLP5  LP4  N2P   VSS  VSS  sg13_lv_nmos  w=0.44u  l=1.5u ng=1  as=0.180p  ad=0.180p  ps=1.68u  pd=1.68u
+* 0.44u/7.5u in 1.5 um segments, other side
+XLN1  N2P  N2N   LN1  VSS  sg13_lv_nmos  w=0.44u  l=1.5u ng=1  as=0.180p  ad=0.180p  ps=1.68u  pd=1.68u
+XLN2  LN1  N2N   LN2  VSS  sg13_lv_nmos  w=0.44u  l=1.5u ng=1  as=0.180p  ad=0.180p  ps=1.68u  pd=1.68u
+XLN3  LN2  N2N   LN3  VSS  sg13_lv_nmos  w=0.44u  l=1.5u ng=1  as=0.180p  ad=0.180p  ps=1.68u  pd=1.68u
+XLN4  LN3  N2N   LN4  VSS  sg13_lv_nmos  w=0.44u  l=1.5u ng=1  as=0.180p  ad=0.180p  ps=1.68u  pd=1.68u
+XLN5  LN4  N2N   VSS  VSS  sg13_lv_nmos  w=0.44u  l=1.5u ng=1  as=0.180p  ad=0.180p  ps=1.68u  pd=1.68u
 * matched to the stack's current, which falls short of its W/L
-XLSP  N2N  AVG2  VDD  VDD  sg13_lv_pmos  w=0.305u l=3u ng=1  as=0.104p  ad=0.104p  ps=1.29u  pd=1.29u
+XLSP  N2N  AVG2  VDD  VDD  sg13_lv_pmos  w=0.325u l=3u ng=1  as=0.111p  ad=0.111p  ps=1.33u  pd=1.33u
 * matched to the stack's current
-XLSN  N2P  AVG2  VDD  VDD  sg13_lv_pmos  w=0.305u l=3u ng=1  as=0.104p  ad=0.104p  ps=1.29u  pd=1.29u
+XLSN  N2P  AVG2  VDD  VDD  sg13_lv_pmos  w=0.325u l=3u ng=1  as=0.111p  ad=0.111p  ps=1.33u  pd=1.33u
 
 * common-mode loop
 XCM   VDD  VSS  N2P  N2N  VREF  NBIAS  cm_feedback

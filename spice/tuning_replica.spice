@@ -10,71 +10,71 @@
 * Separate instances, so each device takes its own mismatch draw.
 * Thirty-two half-width copies a side, the halves of the core's pair
 * copies, hold the replica's share of the edge spread to about 1 % sigma.
-XMP1    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP2    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP3    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP4    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP5    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP6    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP7    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP8    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP9    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP10   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP11   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP12   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP13   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP14   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP15   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP16   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP17   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP18   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP19   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP20   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP21   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP22   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP23   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP24   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP25   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP26   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP27   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP28   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP29   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP30   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP31   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMP32   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
+XMP1    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP2    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP3    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP4    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP5    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP6    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP7    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP8    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP9    DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP10   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP11   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP12   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP13   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP14   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP15   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP16   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP17   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP18   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP19   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP20   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP21   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP22   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP23   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP24   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP25   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP26   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP27   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP28   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP29   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP30   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP31   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMP32   DP      TAPP    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
 
-XMN1    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN2    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN3    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN4    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN5    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN6    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN7    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN8    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN9    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN10   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN11   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN12   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN13   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN14   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN15   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN16   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN17   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN18   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN19   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN20   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN21   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN22   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN23   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN24   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN25   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN26   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN27   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN28   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN29   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN30   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN31   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
-XMN32   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ half pair device of the core
+XMN1    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN2    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN3    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN4    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN5    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN6    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN7    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN8    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN9    DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN10   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN11   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN12   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN13   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN14   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN15   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN16   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN17   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN18   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN19   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN20   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN21   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN22   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN23   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN24   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN25   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN26   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN27   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN28   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN29   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN30   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN31   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
+XMN32   DN      TAPN    VSS     VSS  sg13_lv_nmos  w=0.75u l=1.5u  ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   $ half pair device of the core
 
 * ----------------------------------------------------------------------
 * Reference current
