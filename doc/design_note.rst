@@ -56,7 +56,56 @@ saturation (doc/failures.rst, 1.2).
 
 Note that this holds for G at its typical value. After trim G follows the
 MIM, and at the fast corner it is 0.9 times typical, so the swing grows to
-79 mV against 70 mV. The shortfall is 9 mV and is listed in section 3.
+79 mV against 70 mV.
+
+The noise row then set the pair length instead (Design failures, 1.9). The
+pair copies are now 1.5 um by 1.5 um, at the same W/L and nearly the same
+current, for 2.25 times the gate area and less flicker noise. Their
+threshold at ff, 85 C is lower, and the computed rule would leave no
+margin. The rule is
+therefore replaced by a measured one (design review R4-16): every pair copy
+must keep its drain-source voltage at least 25 mV above the model's own
+saturation voltage (vdss) over the last periods of an 8 uA peak tone at
+500 kHz and at 4.2 MHz, after trim. The thd bench prints the least margin
+over all 32 pair copies as thd.saturation_mv, and the row pair_saturation
+holds it at every corner. It is read on the extracted core, whose drain and
+gate voltages carry the wiring capacitance. Extraction renumbers the
+devices, so the bench finds the pair copies by their connections (gate on
+the integrator's own node, one end on VSS and the other on a node or the
+output). The table below gives the figure (thd bench, extracted core). The
+1 um copies read 97 mV at the fast corner and 158 mV at fast_cold on the
+same bench, so the swing sets the margin far more than the threshold.
+
+The table below splits the input noise at slow_hot by kind of device, for
+the 1 um pair copies with 10 um by 2 um sources and for the present sizes
+(noise bench deck rerun with every source written, schematic core, each
+at its own trimmed code). The figures are the rms of each group alone, in
+nA, and the groups add in power. The extracted core reads 25.5 nA and
+21.7 nA.
+
+===================================  ==========  =========
+Contribution                         1 um pairs  Present
+===================================  ==========  =========
+Pair copies, flicker                 14.1        9.5
+Pair copies, white                   9.3         9.2
+Pair copies, gate noise              4.3         4.3
+Average sources, white               13.5        11.7
+Average sources, flicker             6.4         4.9
+Average sources, gate noise          6.4         5.3
+Common-mode injectors and sinks      6.9         6.9
+Loss cancellation                    2.1         1.9
+Total                                25.0        20.9
+===================================  ==========  =========
+
+==========  ============================  ===================
+Corner      Least drain margin (mV)       Tone that sets it
+==========  ============================  ===================
+tt          188                           4.2 MHz
+slow        283                           4.2 MHz
+fast        97                            4.2 MHz
+slow_hot    231                           4.2 MHz
+fast_cold   153                           4.2 MHz
+==========  ============================  ===================
 
 3 Headroom at every corner
 ==========================
@@ -84,8 +133,8 @@ The output copies drain into the ADC at 0.55 V or more, which needs VTUNE
 plus 60 mV less Vt, at most 0.434 V (ss, 85 C). Every stack fits, except
 that the wired-across swing at ff, 85 C exceeds Vt less 50 mV by 9 mV. The
 rule takes saturation at Vds = Vgs - Vt, and the kit's PSP saturates near
-(Vgs - Vt)/n, so the real margin is larger. The core's own transient at the
-fast corner gives 59 mV of peak swing and -58.9 dBc of distortion at 8 uA.
+(Vgs - Vt)/n, so the real margin is larger, as the measured rule of
+section 2 shows. The table is a record of the 1 um pair copies.
 
 The tuning loop's ladder source is budgeted from the outermost tap. At ss,
 85 C, 1.08 V with wcs resistors and code 15 (highest VTUNE, 0.609 V), the
@@ -105,20 +154,21 @@ gives the reason for every size beside the device.
    * - Block
      - Design
    * - gm_output
-     - NMOS pair copy 1 um by 1 um, drawn and simulated as two halves of
-       0.5 um, and two PMOS average sources 10 um by 2 um. Fractional
+     - NMOS pair copy 1.5 um by 1.5 um, drawn and simulated as two halves
+       of 0.75 um, and two PMOS average sources 7.5 um by 3 um, split into
+       fingers of at most 8 um where an output is wider. Fractional
        outputs scale the pair width, and each output's source width is set
        so that its sources carry its pair copy's current at typical.
    * - gm_average
      - averaging pair like the pair copies, in halves, into a PMOS diode of
-       two units. The diode closes through a 100 kOhm rppd, and a
-       weak-inversion servo (40 um pair in 4 um fingers, 10 uA tail) holds
-       the pair's drain at VREF.
+       two units (7.5 um by 3 um each). The diode closes through a
+       100 kOhm rppd, and a weak-inversion servo (40 um pair in 4 um
+       fingers, 10 uA tail) holds the pair's drain at VREF.
    * - integrator_c1, _l2, _c3
      - node capacitors 40.70 um, 36.34 um and 42.31 um square (2.48 pF,
        1.98 pF and 2.69 pF per side), C2 16.38 um square (0.402 pF), centred
-       on the extracted edge. Rs and RL are 0.884 and 0.896 units, and the
-       node-2 cancellation is five 0.29 um by 1 um segments in series.
+       on the extracted edge. Rs and RL are 0.89 and 0.90 units, and the
+       node-2 cancellation is five 0.44 um by 1.5 um segments in series.
    * - cm_feedback
      - tailless differential-difference pair of four 6 um by 6 um NMOS with
        diode loads of eight 4 um by 4 um fingers, a gain stage of 1/8
@@ -177,9 +227,10 @@ its loop runs out of injector current (doc/failures.rst 5.6).
 
 The DC output offset comes from the pair copies. With the signal path's
 mismatch switched off its sigma falls from 1.16 uA to 0.13 uA, while the
-common-mode loops and the replica add nothing measurable. The pair copies
-are 1 um by 1 um because of G and the pair-length rule (section 2), so it
-stays at about 1.25 uA sigma, 16 % of the 8 uA full scale.
+common-mode loops and the replica add nothing measurable. These figures
+were taken with pair copies of 1 um by 1 um. The present copies of 1.5 um
+by 1.5 um have 2.25 times the gate area, and their share is expected to
+fall, but the mismatch run has not been repeated on them.
 
 6 Drawn core
 ============
@@ -295,7 +346,9 @@ The model's node 2 follows the same node of the whole filter within the
 figures in the table through the passband, so the node conductances that it
 builds from the blocks hold in place. The residual node-2 conductance at
 the fast corner is +2.1 % of G at the reset code, outside the plus or minus
-1 % that the plan budgets, and the ripple row still holds there.
+1 % that the plan budgets, and the ripple row still holds there. With the
+larger pair copies and the cancellation re-centred it lies between -0.71 %
+and +0.87 % over the five corners (model bench, extracted core).
 
 With the averaging pair's second device on the wrong input
 (tests/faults/average_subtraction.patch) the model reads -32.4 dBc at tt,
@@ -369,12 +422,16 @@ The items below are known and not yet closed. Each figure names its source.
 * At ss with bcs passives, 85 C and 1.08 V the tuning loop loses regulation
   at code 15 (VTUNE 0.90 V), a code that such a die is never trimmed to.
   At ss, -40 C, 1.32 V it limit-cycles at code 0 (doc/failures.rst 6.2).
-* The wired-across swing at the fast corner exceeds the pair-length rule by
-  9 mV (section 3).
+* The noise at slow_hot is 21.7 nA (extracted), over the 20 nA goal
+  (Design failures, 1.11).
+* The gate capacitance of the larger pair copies lowers the edge at the
+  reset code by about 2 %, and the extracted slow corner is trimmed to
+  code 14 until the node capacitors are re-centred on the extracted edge.
+* The tuning loop keeps 55.2 degrees at fast_cold, code 0 and 1.32 V,
+  0.2 degrees over its row, because the replica halves load the trim taps
+  (Design failures, 1.15).
 * The gain-stage copies of every common-mode loop work 40 mV to 88 mV
   inside triode by the model's vdss (schematic, doc/operating_points.rst,
   doc/failures.rst 7.6).
-* The residual node-2 conductance at the fast corner is +2.1 % of G at the
-  reset code (model bench), against the plan's 1 %.
 * The differential-difference pair reads the differential swing as common
   mode (square law), which sets the distortion at -56 to -59 dBc.

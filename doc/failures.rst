@@ -72,6 +72,99 @@ and 0.896 units.
 A subcircuit parameter named ``ln`` collides with the ngspice function
 ``ln()``. The length parameters are named ``lenn`` and ``lenp``.
 
+1.9 Noise at ss, 85 C, 1.08 V
+----------------------------
+
+The input noise after trim was 25.5 nA at slow_hot against the 25 nA row
+(noise bench, extracted core). A .noise run of the schematic at that
+corner, grouped by device, gave 32 % of the noise power to the flicker
+noise of the 1 um by 1 um pair copies, 43 % to the PMOS average sources
+(29 % of it white), 14 % to the white noise of the pair copies and 8 % to
+the common-mode injectors and sinks. Since G is fixed by the trim, only
+the noise per unit of G can fall. The pair copies are now 1.5 um by
+1.5 um, 2.25 times the gate area at the same W/L (1.15), and the average
+sources and the averaging diode 7.5 um by 3 um, half the W/L for 30 % less
+gm at the same current (1.10, 1.14). The noise is 21.7 nA at slow_hot and
+18.0 nA at tt (extracted core).
+
+1.10 Average sources against the level-shift servo
+--------------------------------------------------
+
+Average sources of 8 um by 4 um (W/L 2) gave 19.5 nA at slow_hot on the
+schematic, but their higher Vsg pulled AVG down to 0.29 V. The servo's
+VREF device XSB, whose drain is AVG, was left with 27 mV across it and its
+tail XST fell out of saturation, so SUM sat 76 mV under VREF and the
+sources carried up to 4.5 % less than their pair copies. The tail cannot
+move down, because XST has only 30 mV of margin at the slow corner. The
+sources keep W/L 2.5, which leaves SUM about 50 mV under VREF at slow_hot
+and every source within 4 % of its pair copy (the node loops absorb the
+rest, with node offsets under 0.5 mV at slow_hot).
+
+1.11 Noise goal at ss, 85 C, 1.08 V
+-----------------------------------
+
+The goal of 20 nA at every corner is not met at slow_hot, where the
+present sizes give 21.7 nA (extracted core). The limit of 25 nA holds at
+every corner. Three attempts came closer and were dropped:
+
+* Pair copies 2 um by 2 um with average sources 10 um by 4 um gave
+  20.5 nA (extracted), but the node-2 common-mode loop fell to 9 degrees
+  at fast_cold (1.14).
+* The same pair copies with sources 7.5 um by 3 um gave 20.9 nA
+  (extracted), but the tuning loop fell to 49 degrees at fast_cold (1.15).
+* Sources of W/L 2 gave 19.5 nA on the schematic and broke the level-shift
+  servo (1.10).
+
+Pair copies 2.5 um and 3 um long (19.5 nA and 19.2 nA on the schematic
+with 4 um sources) load every node and the trim taps still more. What is
+left above the pair copies' white noise is mostly the average sources,
+whose gm is bounded by the servo, and the common-mode injectors (10 % of
+the power).
+
+1.12 Wide single-finger average sources
+---------------------------------------
+
+The average sources and the averaging diode were drawn and simulated as
+single fingers of 7 um to 13 um. Those wider than 8 um are now split into
+fingers (``ngp`` of gm_output), like the other wide devices (3.1).
+
+1.13 Node pins under the capacitor straps
+-----------------------------------------
+
+The wider transconductors moved the node pins of T1 and T2 under the top
+plate straps of the node capacitors, and the via stacks of one net
+overlapped (DRC V4.a and V4.b in integrator_c1 and integrator_l2). The
+signal pins of a transconductor now start beyond its PBIAS pin.
+
+1.14 Average sources 4 um long against the node-2 loop
+------------------------------------------------------
+
+Average sources and a diode of 10 um by 4 um gave the lowest noise, but
+the node-2 common-mode loop fell to 48 degrees at tt, 38 degrees at the
+fast corner and 9 degrees at fast_cold (cmfb bench, extracted core). Their
+gate area loads AVG with about 3 pF against the diode's gm, which puts the
+pole of the average near 5 MHz. Above that pole each output passes the
+common mode of its input node, and the node-2 loop, which crosses over
+highest, runs through that path into nodes 1 and 3 and back. Sources of
+5 um by 2 um and of 7.5 um by 3 um both gave 61 degrees at fast_cold on
+the schematic, and the 3 um sources are used because they keep more of
+the flicker noise out (20.1 nA at slow_hot on the schematic, against
+21.0 nA for 2 um).
+
+1.15 Replica halves on the trim taps
+------------------------------------
+
+With pair copies of 2 um by 2 um the replica's 32 halves on each trim tap
+(1 um by 2 um) took the tuning loop to 49.2 degrees at fast_cold, code 0
+and 1.32 V, against 60.5 degrees with the 0.5 um by 1 um halves (tuning
+bench). The old halves with 0.45 pF added on each tap gave 49.4 degrees,
+and transmission gates twice as wide did not help (47.9 degrees), so the
+tap capacitance itself costs the phase. The halves must stay equal to the
+core's (5.5), so the pair copies are 1.5 um by 1.5 um, which gives
+55.2 degrees there. That case keeps only 0.2 degrees over the 55 degree
+row, and a larger pair copy needs a tuning loop that tolerates more
+capacitance on its taps.
+
 2 Tuning loop
 =============
 
