@@ -6,17 +6,18 @@
 
 * averaging pair
 * two halves, like a unit pair copy, IC 10 at typical
-XMA1A SUM   INP    VSS   VSS  sg13_lv_nmos  w=0.5u l=1u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
-XMA1B SUM   INP    VSS   VSS  sg13_lv_nmos  w=0.5u l=1u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
+XMA1A SUM   INP    VSS   VSS  sg13_lv_nmos  w=0.75u l=1.5u ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u
+XMA1B SUM   INP    VSS   VSS  sg13_lv_nmos  w=0.75u l=1.5u ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u
 * two halves, other phase
-XMA2A SUM   INN    VSS   VSS  sg13_lv_nmos  w=0.5u l=1u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
-XMA2B SUM   INN    VSS   VSS  sg13_lv_nmos  w=0.5u l=1u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
+XMA2A SUM   INN    VSS   VSS  sg13_lv_nmos  w=0.75u l=1.5u ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u
+XMA2B SUM   INN    VSS   VSS  sg13_lv_nmos  w=0.75u l=1.5u ng=1 as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u
 
 * mirror diode
-* twice a unit average source, IC 8 at typical, L for gds and flicker noise
-XMD1  SUM   AVG    VDD   VDD  sg13_lv_pmos  w=10u  l=2u  ng=1  as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
+* twice a unit average source, IC 16 at typical, W/L 2.5 for less gm, L 3 um for
+* flicker noise; at 4 um its gate load on AVG costs the node-2 loop its margin
+XMD1  SUM   AVG    VDD   VDD  sg13_lv_pmos  w=7.5u  l=3u  ng=1  as=2.55p   ad=2.55p   ps=15.68u  pd=15.68u
 * second half of the diode, a separate device for matching
-XMD2  SUM   AVG    VDD   VDD  sg13_lv_pmos  w=10u  l=2u  ng=1  as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
+XMD2  SUM   AVG    VDD   VDD  sg13_lv_pmos  w=7.5u  l=3u  ng=1  as=2.55p   ad=2.55p   ps=15.68u  pd=15.68u
 
 * level shift
 * The diode closes through XRS, and a servo sets the current in it so that
