@@ -2,7 +2,7 @@
 * trim_ladder.spice  tapped rppd reference string with tap select
 * ----------------------------------------------------------------------
 
-.subckt trim_ladder VDD VSS PBIAS BOTTOM CENTRE TAPP TAPN
+.subckt trim_ladder VDD VSS PBIAS TOP BOTTOM CENTRE TAPP TAPN
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 + SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 

@@ -14,13 +14,13 @@
 * ----------------------------------------------------------------------
 * Loop
 * ----------------------------------------------------------------------
-XLADDER    VDD VSS PBIAS BOTTOM CENTRE TAPP TAPN
+XLADDER    VDD VSS PBIAS TOP BOTTOM CENTRE TAPP TAPN
 +          SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 +          SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 +          trim_ladder
 XREPLICA   VDD VSS TAPP TAPN CENTRE DP DN LOWER RAISE NBIAS PBIAS
 +          tuning_replica
-XAMPLIFIER VDD VSS DP DN BOTTOM LOWER RAISE NBIAS PBIAS
+XAMPLIFIER VDD VSS DP DN BOTTOM TOP LOWER RAISE NBIAS PBIAS
 +          tuning_amplifier
 
 * ----------------------------------------------------------------------

@@ -117,8 +117,8 @@ XMR32   DP      PBIAS   VDD     VDD  sg13_lv_pmos  w=8u    l=4u    ng=1 as=2.72p
 * ----------------------------------------------------------------------
 * Drain loads
 * ----------------------------------------------------------------------
-XMLP    DP      LOAD    VDD     VDD  sg13_lv_pmos  w=192u  l=2u    ng=1 as=65.28p  ad=65.28p  ps=384.7u  pd=384.7u  $ In to 240 uA, saturated at 0.38 V
-XMLN    DN      LOAD    VDD     VDD  sg13_lv_pmos  w=192u  l=2u    ng=1 as=65.28p  ad=65.28p  ps=384.7u  pd=384.7u  $ matched to XMLP
+XMLP    DP      LOAD    VDD     VDD  sg13_lv_pmos  w=192u  l=2u    ng=24 as=65.28p  ad=65.28p  ps=400.3u  pd=400.3u  $ 8 um fingers, 15 to 250 uA saturated at 0.38 V
+XMLN    DN      LOAD    VDD     VDD  sg13_lv_pmos  w=192u  l=2u    ng=24 as=65.28p  ad=65.28p  ps=400.3u  pd=400.3u  $ matched to XMLP
 
 * XRD sets the error gain at DP and carries no current at balance.
 XRD     DP      DN      VSS          rppd          w=2u    l=30.8u                                                     $ 4 kOhm, halved with k doubled
@@ -127,16 +127,22 @@ XRD     DP      DN      VSS          rppd          w=2u    l=30.8u              
 * Drain servo
 * ----------------------------------------------------------------------
 * Holds DN at the string centre, so the replica drains sit at the node
-* common mode as the core pair drains do.
-XMST    STAIL   NBIAS   VSS     VSS  sg13_lv_nmos  w=0.2u  l=2u    ng=1 as=0.068p  ad=0.068p  ps=1.08u   pd=1.08u   $ about 1 uA from NBIAS
-XMSA    SMIR    DN      STAIL   VSS  sg13_lv_nmos  w=16u   l=4u    ng=1 as=5.44p   ad=5.44p   ps=32.68u  pd=32.68u  $ weak inversion, tail headroom
-XMSB    SOUT    CENTRE  STAIL   VSS  sg13_lv_nmos  w=16u   l=4u    ng=1 as=5.44p   ad=5.44p   ps=32.68u  pd=32.68u  $ matched to XMSA
-XMSC    SMIR    SMIR    VDD     VDD  sg13_lv_pmos  w=2u    l=2u    ng=1 as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ low Vsg, works at 1.08 V
-XMSD    SOUT    SMIR    VDD     VDD  sg13_lv_pmos  w=2u    l=2u    ng=1 as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ matched to XMSC
-* The follower lets LOAD go down to 0.1 V, out of reach of the pair.
-XMF     VDD     SOUT    LOAD    VSS  sg13_lv_nmos  w=2u    l=1u    ng=1 as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ drives the load gates
-XMFB    LOAD    NBIAS   VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ NBIAS unit
-XCS     SOUT    DN                   cap_cmim      w=26u   l=26u                                                       $ 1 pF, servo Miller capacitor
+* common mode as the core pair drains do. The output is a current-mirror
+* stage, because fingered loads need LOAD anywhere from 0.45 V up to
+* 0.35 V under VDD, which no follower reaches.
+XMST    STAIL   NBIAS   VSS     VSS  sg13_lv_nmos  w=1u    l=2u    ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ NBIAS unit, 5 uA
+XMSA    SENSE   DN      STAIL   VSS  sg13_lv_nmos  w=16u   l=4u    ng=2 as=5.44p   ad=5.44p   ps=33.36u  pd=33.36u  $ weak inversion, tail headroom
+XMSB    MEAN    CENTRE  STAIL   VSS  sg13_lv_nmos  w=16u   l=4u    ng=2 as=5.44p   ad=5.44p   ps=33.36u  pd=33.36u  $ matched to XMSA
+XMDS    SENSE   SENSE   VDD     VDD  sg13_lv_pmos  w=4u    l=4u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ long, for a small offset from Vds
+XMDM    MEAN    MEAN    VDD     VDD  sg13_lv_pmos  w=4u    l=4u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ matched to XMDS
+XMOS    LOAD    SENSE   VDD     VDD  sg13_lv_pmos  w=4u    l=4u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ copy of XMDS, lifts LOAD
+XMOM    TURN    MEAN    VDD     VDD  sg13_lv_pmos  w=4u    l=4u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ copy of XMDM
+XMNT    TURN    TURN    VSS     VSS  sg13_lv_nmos  w=2u    l=8u    ng=1 as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ long, LOAD swings against TURN
+XMNL    LOAD    TURN    VSS     VSS  sg13_lv_nmos  w=2u    l=8u    ng=1 as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ copy of XMNT, pulls LOAD down
+* The loads form a second gain stage, so the Miller capacitors are split
+* across both loads and keep the two drains equally loaded.
+XCSP    LOAD    DP                   cap_cmim      w=31.6u l=31.6u                                                     $ 1.5 pF
+XCSN    LOAD    DN                   cap_cmim      w=31.6u l=31.6u                                                     $ 1.5 pF
 
 * ----------------------------------------------------------------------
 * Overrun detector
