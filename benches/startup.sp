@@ -14,18 +14,34 @@ XMref    ref xdut.nbias 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.6
 .option method=gear reltol=1e-4
 .save i(vref) v(xdut.vtune)
 .control
-tran 10n 20u 0 50n
-let iref_ua = 1e6 * i(vref)[length(i(vref)) - 1]
-let vtune_v = v(xdut.vtune)[length(v(xdut.vtune)) - 1]
+* The bias takes up to 8 us to start at ss and 85 C, and the loop settles
+* within 5 us of it, so the fast ramp leaves a 10 us window from 20 us on.
+tran 10n 30u 0 50n
+let last = length(time) - 1
+let iref_ua = 1e6 * i(vref)[last]
+let vtune_v = v(xdut.vtune)[last]
+set fast_v = $&vtune_v
+let late = time ge (time[last] - 10u)
+let held = v(xdut.vtune) * late + vtune_v * (1 - late)
+let vtune_pp_mv = 1e3 * (vecmax(held) - vecmin(held))
 print iref_ua
 print vtune_v
+print vtune_pp_mv
 
 alterparam ramp = 100u
 reset
 tran 50n 140u 0 200n
-let iref_ua = 1e6 * i(vref)[length(i(vref)) - 1]
-let vtune_v = v(xdut.vtune)[length(v(xdut.vtune)) - 1]
+let last = length(time) - 1
+let iref_ua = 1e6 * i(vref)[last]
+let vtune_v = v(xdut.vtune)[last]
+let late = time ge (time[last] - 10u)
+let held = v(xdut.vtune) * late + vtune_v * (1 - late)
+let vtune_pp_mv = 1e3 * (vecmax(held) - vecmin(held))
 print iref_ua
 print vtune_v
+print vtune_pp_mv
+
+let vtune_ramp_difference_mv = 1e3 * abs($fast_v - vtune_v)
+print vtune_ramp_difference_mv
 .endc
 .end

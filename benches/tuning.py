@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# tuning.py  tuning loop phase margin in place, codes 0 and 15
+# tuning.py  tuning loop phase margin in place, by trim code
 # ----------------------------------------------------------------------
+import argparse
 import sys
 from pathlib import Path
 
@@ -9,13 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import bench, ngspice  # noqa: E402
 
-CODES = (0, 15)
+# both ends of the string and the reset code, plus the trimmed code
+FIXED_CODES = (0, bench.RESET_CODE, bench.CODES - 1)
 
 # The loop is broken at XRO, the series resistor between the amplifier
-# output device (node 1) and the string (node 2). Ia and Ib inject AC
-# current on either side, one at a time, and carry no DC current. XRC is
-# a copy of XRO that gives its transfer admittance y21. The return ratio
-# then follows from the node impedances:
+# output (node 1) and the string (node 2). Ia and Ib inject AC current on
+# either side, one at a time, and carry no DC current, so the operating
+# point is the loop's own. XRC is a copy of XRO that gives its transfer
+# admittance y21. The return ratio then follows from the node impedances:
 #   1 + T = 1 / (z11 z22 / det(Z) + y21 z21)
 TUNING_BODY = """
 Iin   iinn  iinp  dc 0
@@ -73,9 +75,22 @@ end
 """
 
 
+def codes_to_run(selection, trimmed):
+    """Trim codes of one run: the fixed codes and the trimmed one, or every code."""
+    if selection == "all":
+        return list(range(bench.CODES))
+    return sorted(set(FIXED_CODES) | {trimmed})
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--codes", choices=("ci", "all"), default="ci")
+    arguments = parser.parse_args()
+
     corner = bench.Corner()
-    for code in CODES:
+    trimmed = bench.trimmed_code(corner)
+    bench.print_figure("trim_code", trimmed)
+    for code in codes_to_run(arguments.codes, trimmed):
         _, folder = corner.solve(f"tuning loop, code {code}", TUNING_BODY, corner.temp, corner.vdd, code,
                                  f"code{code:02d}", {})
         log = folder / f"code{code:02d}.log"
