@@ -26,8 +26,12 @@ CORNERS = [
     ("ss_cold_high", "ss", 1.32, -40, "wcs"),
     ("ff_cold_high", "ff", 1.32, -40, "bcs"),
     ("ss_bcs", "ss", 1.08, -40, "bcs"),
+    ("ss_bcs_hot", "ss", 1.08, 85, "bcs"),
     ("ff_wcs", "ff", 1.32, 85, "wcs"),
 ]
+
+# CI runs the tuning loop at codes 0, 8 and 15 and the trimmed code only
+EXTRA = {"tuning": ["-D", "tuning_codes=all"]}
 
 ROW = re.compile(r"^row (\S+), (met|missed|measured)\b")
 
@@ -36,7 +40,7 @@ def run(bench):
     """Every corner of one bench, in turn, since a bench's runs share one folder."""
     results = []
     for corner in CORNERS:
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner[0]]
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner[0]] + EXTRA.get(bench, [])
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         lines = (result.stdout + result.stderr).splitlines()
         figures = next((line.split(":", 1)[1].strip() for line in lines
