@@ -380,9 +380,6 @@ doc/failures.rst.
 
 * One die of 90 puts a node 7.0 mV from VTUNE at the slow corner against
   the 5 mV design row.
-* At ss, -40 C, 1.32 V the tuning loop limit-cycles at code 0, and at ss
-  with bcs passives, 85 C, 1.08 V it loses regulation at code 15. Neither
-  code is chosen by the trim in those cases.
 * The gain-stage copies of the common-mode loops work in triode (section
   7).
 * The noise stretch row (15 nA) is not met.

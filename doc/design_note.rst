@@ -135,11 +135,19 @@ gives the reason for every size beside the device.
        transmission gates. Steps are 3.16 % to 3.29 % at every corner.
    * - tuning_replica
      - 32 half-width pair copies on each side, compared with 32 PBIAS units
-       of 8 um by 4 um. The error gain is a 4 kOhm rppd. Two detectors pull
-       the amplifier out of a latched state.
+       of 8 um by 4 um, into PMOS loads of 24 fingers of 8 um by 2 um. The
+       error gain is a 4 kOhm rppd. A drain servo with a current-mirror
+       output drives the load gates from 0.1 V to 0.1 V under VDD and
+       holds DN at the string centre, with 1.5 pF from the load gates to
+       each drain. Two detectors pull the amplifier out of a latched state.
    * - tuning_amplifier
      - two-stage Miller amplifier with a weak-inversion input pair. The
-       filtered tuning voltage leaves through 155 kOhm and 6 pF.
+       output stage sinks 1.5 I_T and sources the rest from a PMOS at the
+       current density of the first stage's mirror, so the first stage
+       carries no systematic offset. A third detector keeps the string
+       source in saturation at 1.08 V. The compensation is 3.2 pF with
+       20 kOhm. The filtered tuning voltage leaves through 155 kOhm and
+       6 pF.
 
 5 Mismatch
 ==========
@@ -221,6 +229,11 @@ gives 0.876 mW (sign-off run of commit 0d655a9), and the schematic's
 settled operating point gives 0.896 mW, split by block in the datasheet. The common-mode loops' larger devices add about 3,200 um2 of gate
 area, and the replica and its references about 1,300 um2. The drawn core is
 0.130 mm2.
+
+The tuning loop of R4-1 (fingered loads under a current-mirror servo, and
+an output stage that sinks 1.5 I_T) draws about 18 uA more, for 0.898 mW
+in the power bench at typical on the extracted core. It adds about
+1,300 um2 of MIM, 340 um2 of gate area and 150 um2 of rppd.
 
 8 Filter model
 ==============
@@ -366,9 +379,6 @@ The items below are known and not yet closed. Each figure names its source.
   (doc/failures.rst 5.6).
 * The common-mode loop margin is 61 to 63 degrees at the three corners
   (extracted), under the 65 degree goal.
-* At ss with bcs passives, 85 C and 1.08 V the tuning loop loses regulation
-  at code 15 (VTUNE 0.90 V), a code that such a die is never trimmed to.
-  At ss, -40 C, 1.32 V it limit-cycles at code 0 (doc/failures.rst 6.2).
 * The wired-across swing at the fast corner exceeds the pair-length rule by
   9 mV (section 3).
 * The gain-stage copies of every common-mode loop work 40 mV to 88 mV

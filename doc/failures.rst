@@ -144,6 +144,86 @@ fast corner, as the core's small-signal G and the replica's large-signal G
 do not track exactly. Every step segment was shortened by 3 %, for steps of
 3.21 % to 3.47 % over the three corners (ac bench, schematic).
 
+2.10 Fingered loads outside the servo's range
+---------------------------------------------
+
+With the loads as 8 um fingers (R4-1) their gates must sit about 0.26 V
+higher than with one 192 um finger (0.74 V against 0.48 V at typical and
+code 8), because the single finger carries about half the current density.
+The servo's NMOS follower needs 0.45 V from gate to source with its body
+at VSS, so the servo's output ran into the supply (1.19 V at 1.2 V) and DN
+sat 70 mV above the string centre. The loads were then fixed current
+sources, which gave the -174 degrees and the trim steps of 5.2. The servo
+now drives the load gates from a current-mirror stage, whose output reaches
+from 0.1 V to 0.1 V under VDD (0.43 V to 0.95 V is used), and the loads
+are 24 fingers of 8 um. The loads form a second gain stage, compensated by
+1.5 pF from the load gates to each drain. Mirror devices 2 um long held the
+drains 10 mV above the centre through their Vds difference, so they are
+4 um (PMOS) and 8 um (NMOS) long, for 3.5 mV. Bleed sinks of 10 uA on each
+drain changed neither the start-up nor the margin once the servo had its
+range, so they were not kept. Separate decks of the tuning loop with the
+bias generator, schematic.
+
+2.11 Two start-up states at ss, -40 C, 1.32 V
+---------------------------------------------
+
+The 1 us and 100 us supply ramps left VTUNE at 0.4773 V and 0.5006 V at
+code 8 (R4-3, startup bench at ss_cold_high, 23.4 mV apart, 6.2 mV of
+ripple after the fast ramp). After the fast ramp the loop overshoots while
+the bias settles. The old servo could lift the load gates only to about
+0.84 V there, so the loads pulled both drains to 1.1 V and set RAISE. VTUNE
+then rose until the replica pulled the drains down to 20 mV and set LOWER,
+and the two weak pulls took turns in a relaxation cycle of 0.5 us. The slow
+ramp stays inside the servo's range all the way and settles. The limit
+cycle of 6.2 at code 0 is the same mechanism. With the servo of 2.10 both
+ramps settle at 0.5035 V with less than 1 uV of ripple. The rows
+tuning_startup_agreement and tuning_startup_settled now hold both ramps to
+2 mV at every corner.
+
+2.12 Amplifier input stage with its inputs at 0.7 V
+---------------------------------------------------
+
+At ss with bcs passives, 85 C, 1.08 V and code 15 the replica drains sit at
+0.69 V, which puts the amplifier's tail at 0.46 V. The old output device
+held FIRST at its own Vgs of 0.49 V, so the input pair lost its gain and a
+step from code 12 to code 15 ran VTUNE away. An output device of higher Vgs
+left FIRST 0.1 V to 0.35 V from MIRROR and gave 3 mV to 30 mV of
+systematic offset between the drains, each mV about 0.15 % of G. The output
+stage now sinks 1.5 I_T and a PMOS at the current density of the first
+stage's mirror sources the rest, so FIRST sits at MIRROR. The mirror is
+4 um by 4 um, which leaves MIRROR 0.17 V above the tail in that case. The
+residual between the drains is within 2 mV at the five corners and the
+crossings, except 8.5 mV at the case above, where the detector of 2.13
+conducts.
+
+2.13 String source starved at 1.08 V
+------------------------------------
+
+A sweep of the foot at ss with bcs passives, 85 C and code 15, with the
+replica drains held at the centre, gives a difference current equal to
+I_ref at a centre of 0.69 V and again near 0.96 V. There the string's top
+lies within 60 mV of VDD and I_T, and the tap voltage with it, has fallen
+to 45 %. Between the two crossings the difference exceeds I_ref by 10 % at
+most. A loop that overshoots past the second crossing holds VTUNE near 1 V
+(0.995 V in a power-up of the loop). The overrun detector stays off there,
+because DN sits at 0.76 V and the body effect raises its threshold. XMTD
+now lifts FIRST once the top comes within the source's saturation voltage
+of VDD. A PBIAS current limit in series with the output PMOS was tried
+first. It degenerated the output stage and cost 13 degrees (54.3 degrees
+at typical, 1.32 V, code 0), so it was removed.
+
+2.14 Margin at ff, -40 C, 1.32 V
+--------------------------------
+
+With the output stage of 2.12 and the old 10 kOhm in series with the Miller
+capacitor the margin was 59.6 degrees at ff, -40 C, 1.32 V and code 0,
+where the loop crosses over at 1.26 MHz, against the 60 degree goal. The
+PMOS output carries 5 uA, so 1/gm is about 6.5 kOhm and the old resistor
+put the zero near 15 MHz. With 20 kOhm the zero moves to about 4 MHz. The
+tuning bench then reads 69.6 to 82.6 degrees over the five corners, and
+over ss_cold_high and ss bcs at 85 C at every code, at both supply ends
+(schematic tuning loop, extracted core).
+
 3 Common-mode loops and bias
 ============================
 
@@ -287,7 +367,8 @@ copies a side with reference units of 8 um by 4 um.
 
 Splitting the 192 um replica loads into twelve fingers made the tuning loop
 read a phase margin of -174 degrees and the trim steps jump between -18 %
-and +24 %. The loads are single 192 um devices, as the 96 um ones were.
+and +24 %. The loads were kept as single 192 um devices, as the 96 um ones
+were, until the servo of 2.10 gave fingered loads their range.
 
 5.3 Longer loads cost phase
 ---------------------------
@@ -364,7 +445,7 @@ of that case shows a limit cycle: the string foot swings between 0.35 V and
 with its phase through -180 degrees at 1.4 MHz, against about 0.5 MHz of
 crossover elsewhere. The landed circuit reads -174 degrees in the same
 case. An ss die reaches code 0 only with bcs passives and about 3 sigma of
-mismatch. The case is not mended yet and is listed in signoff/pending.
+mismatch. It was mended with the servo of 2.10 (2.11).
 
 6.3 Tuning loop at ss, 85 C, 1.08 V with bcs passives, code 15
 --------------------------------------------------------------
@@ -373,7 +454,8 @@ VTUNE runs to 0.90 V at code 15 in this case (``signoff sim`` of
 crossings/crossings.toml, tuning, ss_bcs at 85 C), where the replica's
 drains need more headroom than the 1.08 V supply leaves. The landed circuit
 gives 0.97 V. Such a die is trimmed to about code 2, so code 15 is never
-chosen for it. The case is listed in signoff/pending.
+chosen for it. It was mended with the output stage of 2.12 and the
+detector of 2.13.
 
 7 Model, logic and benches
 ==========================

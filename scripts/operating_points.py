@@ -65,14 +65,15 @@ DEVICES = [
     ("replica_load",        "tuning_replica",   "drain load",                     "xtune.xreplica.xmlp"),
     ("replica_servo_input", "tuning_replica",   "drain servo input",              "xtune.xreplica.xmsa"),
     ("replica_servo_tail",  "tuning_replica",   "drain servo tail",               "xtune.xreplica.xmst"),
-    ("replica_servo_load",  "tuning_replica",   "drain servo mirror output",      "xtune.xreplica.xmsd"),
-    ("replica_follower",    "tuning_replica",   "load gate follower",             "xtune.xreplica.xmf"),
-    ("replica_follower_sink", "tuning_replica", "follower sink",                  "xtune.xreplica.xmfb"),
+    ("replica_servo_diode", "tuning_replica",   "drain servo diode, DN side",     "xtune.xreplica.xmds"),
+    ("replica_servo_source", "tuning_replica",  "drain servo output source",      "xtune.xreplica.xmos"),
+    ("replica_servo_sink",  "tuning_replica",   "drain servo output sink",        "xtune.xreplica.xmnl"),
     ("amplifier_tail",      "tuning_amplifier", "input tail",                     "xtune.xamplifier.xmt"),
     ("amplifier_input",     "tuning_amplifier", "input device, MIRROR side",      "xtune.xamplifier.xma"),
     ("amplifier_input_first", "tuning_amplifier", "input device, FIRST side",     "xtune.xamplifier.xmb"),
     ("amplifier_mirror",    "tuning_amplifier", "mirror output",                  "xtune.xamplifier.xmd"),
-    ("amplifier_output",    "tuning_amplifier", "output device",                  "xtune.xamplifier.xmo"),
+    ("amplifier_output",    "tuning_amplifier", "output source",                  "xtune.xamplifier.xmp2"),
+    ("amplifier_sink",      "tuning_amplifier", "output sink",                    "xtune.xamplifier.xmoc"),
 ]
 
 # ----------------------------------------------------------------------
