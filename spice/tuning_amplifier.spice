@@ -45,6 +45,6 @@ XMPD    FIRST   RAISE   VSS     VSS  sg13_lv_nmos  w=0.3u  l=4u    ng=1 as=0.102
 * voltage of VDD, which is its own threshold against PBIAS, and lifts
 * FIRST. At the locked corners it stays 0.1 V short of its threshold in
 * regulation.
-XMTD    FIRST   PBIAS   TOP     VDD  sg13_lv_pmos  w=2u    l=2u    ng=1 as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   $ about 1 uA once I_T sags
+XMTD    FIRST   PBIAS   TOP     VDD  sg13_lv_pmos  w=4u    l=4u    ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   $ about 1 uA once I_T sags, long for low DIBL
 
 .ends tuning_amplifier
