@@ -208,9 +208,12 @@ most. A loop that overshoots past the second crossing holds VTUNE near 1 V
 (0.995 V in a power-up of the loop). The overrun detector stays off there,
 because DN sits at 0.76 V and the body effect raises its threshold. XMTD
 now lifts FIRST once the top comes within the source's saturation voltage
-of VDD. A PBIAS current limit in series with the output PMOS was tried
-first. It degenerated the output stage and cost 13 degrees (54.3 degrees
-at typical, 1.32 V, code 0), so it was removed.
+of VDD. A 3 us pull on FIRST that drives VTUNE to 1.0 V in that case is
+recovered with XMTD and stays latched at 1.02 V without it. XMTD leaks
+into FIRST there, which moves VTUNE by 9 mV, and nowhere else. A PBIAS
+current limit in series with the output PMOS was tried first. It
+degenerated the output stage and cost 13 degrees (54.3 degrees at
+typical, 1.32 V, code 0), so it was removed.
 
 2.14 Margin at ff, -40 C, 1.32 V
 --------------------------------
@@ -220,9 +223,20 @@ capacitor the margin was 59.6 degrees at ff, -40 C, 1.32 V and code 0,
 where the loop crosses over at 1.26 MHz, against the 60 degree goal. The
 PMOS output carries 5 uA, so 1/gm is about 6.5 kOhm and the old resistor
 put the zero near 15 MHz. With 20 kOhm the zero moves to about 4 MHz. The
-tuning bench then reads 69.6 to 82.6 degrees over the five corners, and
+tuning bench then reads 69.5 to 82.6 degrees over the five corners, and
 over ss_cold_high and ss bcs at 85 C at every code, at both supply ends
 (schematic tuning loop, extracted core).
+
+2.15 Power-up of one mismatch die stopped on the time step
+----------------------------------------------------------
+
+The power-up transient of psrr sample 18 at typical stopped with
+"timestep too small" at 4.03 us, at NBIAS, while the bias was still
+starting. Removing XMTD, resizing XMOC by 3 % or one servo capacitor by
+4 % each let the same die run through, so the stop is a numerical accident
+of that transient rather than an event of the circuit. XMTD is now 4 um
+by 4 um, which also lowers its DIBL with TOP high, and all 90 samples of
+the psrr bench at tt, slow and fast run.
 
 3 Common-mode loops and bias
 ============================
