@@ -163,7 +163,24 @@ tap capacitance itself costs the phase. The halves must stay equal to the
 core's (5.5), so the pair copies are 1.5 um by 1.5 um, which gives
 55.2 degrees there. That case keeps only 0.2 degrees over the 55 degree
 row, and a larger pair copy needs a tuning loop that tolerates more
-capacitance on its taps.
+capacitance on its taps. With the replica servo and output stage of 2.10
+to 2.15 the same case keeps 64.7 degrees (tuning bench, fast_cold at
+1.32 V, extracted core).
+
+1.16 Transmission zero above the prototype's
+---------------------------------------------
+
+On the extracted core the attenuation from 9.24 MHz fell to 27.5 dB at
+tt, code 10, where the edge is 4.473 MHz and still inside its window. The
+zero sat at 2.50 times the edge against the prototype's 2.33. Each
+re-centring on the extracted edge had scaled C2 with the node capacitors
+(0.470 pF, then 0.427 pF and 0.402 pF), but the node capacitors carry
+their own parasitics and C2 has almost none, so C2 ended 15 % under its
+0.191 units. C2 is now 0.455 pF drawn, which puts the zero at 2.34 times
+the edge, and the node capacitors were re-centred for 4.21 MHz at code 8
+(ac bench, tt, extracted). The code with the highest edge in the window
+(4.489 MHz) keeps 30.0 dB, and the own row window_top_attenuation holds
+it at every corner.
 
 2 Tuning loop
 =============

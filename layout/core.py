@@ -29,14 +29,14 @@ OUTPUT = "build/layout"
 # Side of each cap_cmim in um as in spice/integrator_*.spice, its top
 # plate net (TopMetal1) and its bottom plate net (Metal5).
 CAPACITORS = {
-    "XC1P": (40.70, "N1P", "VSS"),
-    "XC1N": (40.70, "N1N", "VSS"),
-    "XC2P": (36.34, "N2P", "VSS"),
-    "XC2N": (36.34, "N2N", "VSS"),
-    "XC3P": (42.31, "N3P", "VSS"),
-    "XC3N": (42.31, "N3N", "VSS"),
-    "XCFP": (16.38, "N1P", "N3P"),
-    "XCFN": (16.38, "N1N", "N3N"),
+    "XC1P": (39.71, "N1P", "VSS"),
+    "XC1N": (39.71, "N1N", "VSS"),
+    "XC2P": (35.52, "N2P", "VSS"),
+    "XC2N": (35.52, "N2N", "VSS"),
+    "XC3P": (41.36, "N3P", "VSS"),
+    "XC3N": (41.36, "N3N", "VSS"),
+    "XCFP": (17.37, "N1P", "N3P"),
+    "XCFN": (17.37, "N1N", "N3N"),
 }
 
 # Where the top plate strap and the bottom plate tab leave a capacitor,

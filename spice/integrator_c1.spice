@@ -28,9 +28,9 @@ XT12  VDD  VSS  N1P  N1N  AVG1  N2N  N2P  gm_output  wn=1.125u  wp=5.50u   ngp=1
 XCM   VDD  VSS  N1P  N1N  VREF  NBIAS  cm_feedback
 
 * node 1 capacitors
-* 2.48 pF, 3.19 pF per side with the source and the extracted wiring
-XC1P  N1P  VSS  cap_cmim  w=40.70u  l=40.70u
-* 2.48 pF, 3.19 pF per side with the source and the extracted wiring
-XC1N  N1N  VSS  cap_cmim  w=40.70u  l=40.70u
+* 2.37 pF, with the source, the devices and the extracted wiring for 1.296 units
+XC1P  N1P  VSS  cap_cmim  w=39.71u  l=39.71u
+* 2.37 pF, with the source, the devices and the extracted wiring for 1.296 units
+XC1N  N1N  VSS  cap_cmim  w=39.71u  l=39.71u
 
 .ends integrator_c1

@@ -31,15 +31,15 @@ XOB   VDD  VSS  N3P  N3N  AVG3  IOUTN  IOUTP  gm_output  wn=1.479u  wp=7.61u   n
 XCM   VDD  VSS  N3P  N3N  VREF  NBIAS  cm_feedback
 
 * node 3 capacitors
-* 2.69 pF, 3.19 pF per side with the extracted devices and wiring
-XC3P  N3P  VSS  cap_cmim  w=42.31u  l=42.31u
-* 2.69 pF, 3.19 pF per side with the extracted devices and wiring
-XC3N  N3N  VSS  cap_cmim  w=42.31u  l=42.31u
+* 2.57 pF, with the extracted devices and wiring for 1.296 units
+XC3P  N3P  VSS  cap_cmim  w=41.36u  l=41.36u
+* 2.57 pF, with the extracted devices and wiring for 1.296 units
+XC3N  N3N  VSS  cap_cmim  w=41.36u  l=41.36u
 
 * C2 between nodes 1 and 3
-* 0.191 unit, 0.402 pF
-XCFP  N1P  N3P  cap_cmim  w=16.38u  l=16.38u
-* 0.191 unit, 0.402 pF
-XCFN  N1N  N3N  cap_cmim  w=16.38u  l=16.38u
+* 0.455 pF, 0.191 unit against the extracted nodes, zero at 2.34 times the edge
+XCFP  N1P  N3P  cap_cmim  w=17.37u  l=17.37u
+* 0.455 pF, 0.191 unit against the extracted nodes, zero at 2.34 times the edge
+XCFN  N1N  N3N  cap_cmim  w=17.37u  l=17.37u
 
 .ends integrator_c3

@@ -48,9 +48,9 @@ XCM   VDD  VSS  N2P  N2N  VREF  NBIAS  cm_feedback
 
 * node 2 capacitors
 * The node is scaled by its inputs alone, so it keeps the full 0.965 unit.
-* 1.98 pF, 2.38 pF per side with the extracted devices and wiring
-XC2P  N2P  VSS  cap_cmim  w=36.34u  l=36.34u
-* 1.98 pF, 2.38 pF per side with the extracted devices and wiring
-XC2N  N2N  VSS  cap_cmim  w=36.34u  l=36.34u
+* 1.90 pF, with the extracted devices and wiring for 0.965 units
+XC2P  N2P  VSS  cap_cmim  w=35.52u  l=35.52u
+* 1.90 pF, with the extracted devices and wiring for 0.965 units
+XC2N  N2N  VSS  cap_cmim  w=35.52u  l=35.52u
 
 .ends integrator_l2
