@@ -16,6 +16,7 @@ BENCHES = [
     ("ac", "filter core and trim_ladder"),
     ("tuning", "tuning loop"),
     ("cmfb", "common-mode loops"),
+    ("noise", "transconductors and common-mode loops"),
     ("startup", "bias_generator"),
 ]
 
