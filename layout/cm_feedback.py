@@ -15,32 +15,32 @@ from drawing import Block, layer, place_device, rect, snap, via, wire  # noqa: E
 # ----------------------------------------------------------------------
 # As in spice/cm_feedback.spice: PCell, w (um), l (um), ng.
 SIZES = {
-    "XDS1": ("nmos",  6.0,  6.0, 1),
-    "XDS2": ("nmos",  6.0,  6.0, 1),
-    "XDR1": ("nmos",  6.0,  6.0, 1),
-    "XDR2": ("nmos",  6.0,  6.0, 1),
+    "XDS1": ("nmos",  4.2,  8.4, 1),
+    "XDS2": ("nmos",  4.2,  8.4, 1),
+    "XDR1": ("nmos",  4.2,  8.4, 1),
+    "XDR2": ("nmos",  4.2,  8.4, 1),
     "XLS":  ("pmos", 32.0,  4.0, 8),
     "XLR":  ("pmos", 32.0,  4.0, 8),
-    "XCS":  ("pmos",  4.0,  4.0, 1),
-    "XCR":  ("pmos",  4.0,  4.0, 1),
-    "XKB":  ("pmos",  1.0,  2.0, 1),
-    "XKT":  ("nmos",  0.25, 1.0, 1),
+    "XCS":  ("pmos",  8.0,  4.0, 2),
+    "XCR":  ("pmos",  8.0,  4.0, 2),
+    "XKB":  ("pmos",  1.0,  4.5, 1),
+    "XKT":  ("nmos",  1.0,  8.0, 1),
     "XKS":  ("pmos", 16.0,  1.0, 2),
     "XKR":  ("pmos", 16.0,  1.0, 2),
     "XNC1": ("nmos",  8.0,  2.0, 1),
     "XNM1": ("nmos", 32.0, 16.0, 8),
     "XNC2": ("nmos",  8.0,  2.0, 1),
     "XNM2": ("nmos", 32.0, 16.0, 8),
-    "XIP":  ("pmos",  4.0,  2.0, 1),
-    "XIN":  ("pmos",  4.0,  2.0, 1),
-    "XSP1": ("nmos",  1.0,  2.0, 1),
-    "XSP2": ("nmos",  1.0,  2.0, 1),
-    "XSN1": ("nmos",  1.0,  2.0, 1),
-    "XSN2": ("nmos",  1.0,  2.0, 1),
+    "XIP":  ("pmos",  5.0,  2.0, 1),
+    "XIN":  ("pmos",  5.0,  2.0, 1),
+    "XSP1": ("nmos",  1.4,  2.0, 1),
+    "XSP2": ("nmos",  1.4,  2.0, 1),
+    "XSN1": ("nmos",  1.4,  2.0, 1),
+    "XSN2": ("nmos",  1.4,  2.0, 1),
 }
 
-ZERO_RESISTOR = {"w": 2.0, "l": 460.0}      # XRZ, length along the body
-ZERO_CAPACITOR = {"w": 50.0, "l": 50.0}     # XCC
+ZERO_RESISTOR = {"w": 2.0, "l": 320.0}      # XRZ, length along the body
+ZERO_CAPACITOR = {"w": 70.0, "l": 70.0}     # XCC
 
 # Magic extracts a serpentine as its stripes plus 2 w + ps for each bend,
 # so the stripe length is solved from the schematic's total length. An odd
@@ -107,10 +107,10 @@ def _load_rows():
 
 
 PLACEMENT = _load_rows() + [
-    ("DUMMY.P2.0", *whole("XCS"), "P2", 0, "R0"),
+    ("DUMMY.P2.0", *finger("XCS"), "P2", 0, "R0"),
     ("XCS",        *whole("XCS"), "P2", 1, "R0"),
     ("XCR",        *whole("XCR"), "P2", 2, "R0"),
-    ("DUMMY.P2.1", *whole("XCR"), "P2", 3, "R0"),
+    ("DUMMY.P2.1", *finger("XCR"), "P2", 3, "R0"),
     ("DUMMY.P2.2", *whole("XIP"), "P2", 4, "R0"),
     ("XIP",        *whole("XIP"), "P2", 5, "R0"),
     ("XIN",        *whole("XIN"), "P2", 6, "R0"),
@@ -201,6 +201,10 @@ STACK = ["N3", "C8", "N2", "C7", "N1D", "C6", "N1C", "C5", "N1B", "C4", "N1A", "
          ("P2", "P3"), "C2", "P1B", "C1", "P1A"]
 BAND_GAP = 3.0            # holds an NWell tie
 
+# Extra space after a device for a tie inside its row, which keeps every
+# active point of a long row within 20 um of a tie.
+ROW_BREAKS = {"DUMMY.P2.1": BAND_GAP}
+
 # ----------------------------------------------------------------------
 # Wiring
 # ----------------------------------------------------------------------
@@ -275,10 +279,10 @@ SOURCE_LINES = [
     ("P3",  "VDD", "DUMMY.P3.0",  "DUMMY.P3.0",  "band", None),
     ("P3",  "VDD", "DUMMY.P3.1",  "DUMMY.P3.1",  None,   "right"),
     ("P3",  "VDD", "XKB",         "XKB",         None,   "right"),
-    ("N1A", "VSS", "DUMMY.N1A.0", "DUMMY.N1A.1", "left", "right"),
-    ("N1B", "VSS", "DUMMY.N1B.0", "DUMMY.N1B.1", "left", "right"),
-    ("N1C", "VSS", "DUMMY.N1C.0", "DUMMY.N1C.1", "left", "right"),
-    ("N1D", "VSS", "DUMMY.N1D.0", "DUMMY.N1D.1", "left", "right"),
+    ("N1A", "VSS", "DUMMY.N1A.0", "DUMMY.N1A.1", "left", "mirror"),
+    ("N1B", "VSS", "DUMMY.N1B.0", "DUMMY.N1B.1", "left", "mirror"),
+    ("N1C", "VSS", "DUMMY.N1C.0", "DUMMY.N1C.1", "left", "mirror"),
+    ("N1D", "VSS", "DUMMY.N1D.0", "DUMMY.N1D.1", "left", "mirror"),
     ("N2",  "VSS", "DUMMY.N2.0",  "DUMMY.N2.1",  "left", "right"),
 ]
 
@@ -384,6 +388,7 @@ def draw_cm_feedback(layout):
     device_left = tap_left + 1.0 + TAP_GAP
     devices = {}
     row_right = {}
+    breaks = {}
     band_of = {row: part for part in STACK if isinstance(part, tuple) for row in part}
     for row, (gate, gap) in ROWS.items():
         x = device_left
@@ -397,6 +402,9 @@ def draw_cm_feedback(layout):
                                          dict(params, gate=gate, join=name not in UNJOINED),
                                          (snap(x), snap(actives[row] - offset)), orientation)
             x += width + gap
+            if name in ROW_BREAKS:
+                breaks[name] = (row, x + (ROW_BREAKS[name] - 1.0 - gap) / 2)
+                x += ROW_BREAKS[name]
         row_right[row] = x - gap
     tap_right = snap(max(row_right.values()) + TAP_GAP)
     spine_left = max(tap_right + 2.5, tap_left + 0.5 + plate + 1.5)
@@ -438,6 +446,17 @@ def draw_cm_feedback(layout):
     side_taps[("VDD", "band")] = place_device(
         cell, "TAP.VDD.band", "ntap1", {"w": "1u", "l": _um(max(heights["P2"], heights["P3"]) + 1.9)},
         (row_right["P2"] + (BAND_GAP - 1.0) / 2, low), "R0")
+    for name, (row, x) in breaks.items():
+        place_device(cell, "TAP.VDD." + name, "ntap1", {"w": "1u", "l": _um(heights[row] + 1.9)},
+                     (snap(x), actives[row] - 0.9), "R0")
+
+    # The DDA row is longer than the mirror rows, so the mirror has a tie
+    # strip of its own at its right end.
+    low = actives["N1D"] - 0.9
+    high = actives["N1A"] + heights["N1A"] + 0.9
+    side_taps[("VSS", "mirror")] = place_device(
+        cell, "TAP.VSS.mirror", "ptap1", {"w": "1u", "l": _um(high - low)},
+        (snap(row_right["N1A"] + TAP_GAP), low), "R0")
     rect(cell, "NWell", pya.DBox(tap_left - 0.5, nwell_bottom, tap_right + 1.5, height - 0.22))
 
     # Dummies, diodes and gate joins
