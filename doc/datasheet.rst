@@ -192,9 +192,11 @@ Output for 10 mV supply ripple, largest (nA)    below 20          13.7          
 The DC output offset is the differential output current with no input
 after trim. It comes from the pair copies, which are 1 um by 1 um because
 of G and the pair-length rule, and its sigma of about 1.25 uA is 16 % of
-the 8 uA full scale. One die of 90 puts a node 7.0 mV from VTUNE at the
-slow corner, where its node-3 loop runs out of injector current. That row
-is not met and stands in the project's pending list.
+the 8 uA full scale. The table above predates the rework of the
+common-mode loops (R4-2). After it, every one of the 90 dies holds its
+nodes within 4.81 mV of VTUNE, and within 4.85 mV with 1 uA of DC source
+current into each input either way (mismatch bench on the extracted core,
+30 dies at each corner), against the 5 mV design rows.
 
 7 Headroom, stacking and device choices
 =======================================
@@ -221,14 +223,14 @@ Level shift: return source           4/2       465 / 408 / 280      12.3 / 10.1 
 Level shift: sink                    1/2       429 / 359 / 213      12.8 / 8.6 / 13.2
 Shift servo: pair                    40/1      137 / 228 / 108      0.21 / 0.12 / 0.15
 Shift servo: tail                    2/2       30 / 30 / 27         12.1 / 8.5 / 13.2
-DDA: diode load                      32/4      376 / 456 / 395      17.6 / 23.4 / 16.9
-DDA: sense device                    6/6       308 / 190 / 54       17.7 / 19.6 / 21.0
-Gain stage: PMOS copy                4/4       -40 / -88 / -55      16.6 / 19.1 / 15.8
-Gain stage: PMOS cascode             16/1      174 / 326 / 180      1.1 / 1.2 / 1.0
-Gain stage: NMOS output cascode      8/2       291 / 112 / 81       1.0 / 1.0 / 1.2
-Gain stage: NMOS mirror output       32/16     126 / 199 / 98       2.1 / 2.0 / 2.5
-Injector over a node                 4/2       542 / 432 / 302      6.7 / 7.1 / 7.4
-Node sink, upper unit                1/2       223 / 325 / 251      6.1 / 4.1 / 6.6
+DDA: diode load                      32/4      342 / 428 / 355      8.8 / 11.9 / 8.6
+DDA: sense device                    4.2/8.4   400 / 266 / 158      17.6 / 19.9 / 21.3
+Gain stage: PMOS copy                8/4       84 / 65 / 98         8.7 / 11.6 / 8.5
+Gain stage: PMOS cascode             16/1      117 / 225 / 98       1.2 / 1.5 / 1.1
+Gain stage: NMOS output cascode      16/4      277 / 93 / 65        1.1 / 1.2 / 1.3
+Gain stage: NMOS mirror output       32/16     127 / 206 / 103      2.2 / 2.4 / 2.6
+Injector over a node                 5/2       536 / 429 / 298      7.4 / 7.5 / 7.7
+Node sink, upper unit                1.4/2     223 / 324 / 250      6.2 / 4.3 / 6.7
 Loss cancellation: PMOS source       0.445/2   525 / 431 / 293      10.5 / 8.6 / 9.7
 Loss cancellation: top segment       0.29/1    203 / 307 / 223      2.0 / 1.3 / 2.4
 Output copy into the ADC: source     9.99/2    402 / 334 / 244      8.2 / 7.1 / 8.1
@@ -247,15 +249,16 @@ Tuning amplifier: output device      1/2       72 / 229 / 78        24.2 / 16.7 
 
 The pair devices sit at IC 7 to 13 with L = 1 um, the mirrors and average
 sources at IC 7 to 13 with L = 2 um, and the DDA at IC 18 to 21 with its
-large area for matching. The weak-inversion servos and the amplifier's
+large area for matching, at half the W/L of a pair copy. The weak-inversion servos and the amplifier's
 input pair are chosen for low Vgs, and the cascodes for low Vdsat.
 
-The gain-stage copies of every common-mode loop work 40 mV to 88 mV inside
-the triode region by the model's vdss. Both copies sit at one drain voltage
-behind their cascodes, so the loop works and every row holds, but the
-copy ratio then depends on the cascodes as well. The shift-servo tail, the
-amplifier's input tail and, at ss, 85 C, the replica's follower sink and
-the amplifier's input pair keep less than 50 mV.
+The gain-stage copies of every common-mode loop keep 65 mV to 98 mV above
+the model's vdss in this table and 53 mV at ff, -40 C, 1.32 V. The device
+that sets their cascode gate (XKT) works 47 mV inside triode at ss, 85 C,
+which lowers the gate current a little and leaves the copies in
+saturation. The shift-servo tail, the amplifier's input tail and, at ss,
+85 C, the replica's follower sink and the amplifier's input pair keep less
+than 50 mV.
 
 8 Power
 =======
@@ -378,11 +381,7 @@ cells. The bias generator and the tuning loop are not drawn yet.
 The items below are open. Each stands in the project's pending list or in
 doc/failures.rst.
 
-* One die of 90 puts a node 7.0 mV from VTUNE at the slow corner against
-  the 5 mV design row.
 * At ss, -40 C, 1.32 V the tuning loop limit-cycles at code 0, and at ss
   with bcs passives, 85 C, 1.08 V it loses regulation at code 15. Neither
   code is chosen by the trim in those cases.
-* The gain-stage copies of the common-mode loops work in triode (section
-  7).
 * The noise stretch row (15 nA) is not met.

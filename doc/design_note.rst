@@ -120,11 +120,12 @@ gives the reason for every size beside the device.
        on the extracted edge. Rs and RL are 0.884 and 0.896 units, and the
        node-2 cancellation is five 0.29 um by 1 um segments in series.
    * - cm_feedback
-     - tailless differential-difference pair of four 6 um by 6 um NMOS with
-       diode loads of eight 4 um by 4 um fingers, a gain stage of 1/8
-       copies with PMOS cascodes and a cascoded NMOS mirror of 32 um by
-       16 um, 4 um by 2 um PMOS injectors, and two NBIAS unit sinks in
-       series on each node. The compensation is 60 kOhm and 3.75 pF.
+     - tailless differential-difference pair of four 4.2 um by 8.4 um NMOS
+       (half the pair copies' W/L) with diode loads of eight 4 um by 4 um
+       fingers, a gain stage of 1/4 copies with PMOS cascodes biased from
+       a 1 um by 8 um device on VREF, a cascoded NMOS mirror of 32 um by
+       16 um, 5 um by 2 um PMOS injectors, and two 1.4 unit NBIAS sinks in
+       series on each node. The compensation is 42 kOhm and 7.35 pF.
    * - bias_generator
      - beta multiplier of ratio 4 built from unit devices with a 24.7 kOhm
        rppd resistor, and a start-up branch. NBIAS and PBIAS give 5 uA in a
@@ -221,6 +222,18 @@ gives 0.876 mW (sign-off run of commit 0d655a9), and the schematic's
 settled operating point gives 0.896 mW, split by block in the datasheet. The common-mode loops' larger devices add about 3,200 um2 of gate
 area, and the replica and its references about 1,300 um2. The drawn core is
 0.130 mm2.
+
+The common-mode loops were reworked for the range of R4-2 (doc/failures.rst
+3.10 to 3.15). Their differential-difference pairs draw half the current,
+which takes the power at typical to 0.791 mW (power bench, extracted core).
+The longer DDA row, the larger compensation capacitor and the longer mirror
+cascodes widen each cm_feedback cell from 116.9 um to 139.8 um and raise it
+by 4 um, so the drawn core grows to 0.144 mm2. The injectors and sinks carry
+about 1.4 times their former current at a larger overdrive, which lowers
+their noise per unit of current by about a quarter but raises their share
+of the noise power at ss, 85 C, 1.08 V from about 7 % to about 9 %. The
+noise bench at slow_hot reads 25.90 nA against 25.51 nA before (extracted
+core), against the 25 nA limit.
 
 8 Filter model
 ==============
@@ -361,19 +374,21 @@ block of 118 um cannot meet them alone.
 
 The items below are known and not yet closed. Each figure names its source.
 
-* One die of 90 puts a node 7.0 mV from VTUNE at the slow corner (extracted)
-  against the 5 mV row, because its loop runs out of injector current
-  (doc/failures.rst 5.6).
-* The common-mode loop margin is 61 to 63 degrees at the three corners
-  (extracted), under the 65 degree goal.
+* The common-mode loop margin is 60.9 degrees at ff, -40 C, 1.32 V (node 2)
+  and 64.9 to 68.4 degrees at the other corners (extracted), under the
+  65 degree goal at two of them.
 * At ss with bcs passives, 85 C and 1.08 V the tuning loop loses regulation
   at code 15 (VTUNE 0.90 V), a code that such a die is never trimmed to.
   At ss, -40 C, 1.32 V it limit-cycles at code 0 (doc/failures.rst 6.2).
 * The wired-across swing at the fast corner exceeds the pair-length rule by
   9 mV (section 3).
-* The gain-stage copies of every common-mode loop work 40 mV to 88 mV
-  inside triode by the model's vdss (schematic, doc/operating_points.rst,
-  doc/failures.rst 7.6).
+* The cascode gate device XKT of every common-mode loop works 47 mV inside
+  triode at ss, 85 C, 1.08 V (doc/operating_points.rst, doc/failures.rst
+  3.13). The gain-stage copies stay in saturation.
+* The outputs put a standing common-mode current on nodes 1 and 3 that
+  drifts from -0.65 uA at ss, 85 C to +1.3 uA at ff, -40 C and spreads by
+  about 0.5 uA sigma over the dies (doc/failures.rst 3.10). The loops absorb
+  it, at the cost of 1.4 unit sinks.
 * The residual node-2 conductance at the fast corner is +2.1 % of G at the
   reset code (model bench), against the plan's 1 %.
 * The differential-difference pair reads the differential swing as common

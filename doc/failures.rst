@@ -224,6 +224,91 @@ costs the loop gain that holds the offset, so the loops keep their
 1 um by 1 um devices, and the budget is not met. The tuning replica's
 current is set by its matching (section 2), which is short already.
 
+3.10 Node range for source common-mode current
+-----------------------------------------------
+
+With 1 uA of DC current into each input, one slow die of 30 put node 1
+8.3 mV from VTUNE, its injector cut off and its gain node at 0.88 V. At
+ff, -40 C and 1.32 V one die of 30 read 34 mV at node 3 with no source
+current and 86 mV at node 1 with it (schematic, 30 seeded dies at each
+condition). A node loop absorbs current only by throttling its injector,
+whose quiescent current is the sink current plus the source's draw less
+the standing current of the outputs on the node. That standing current
+drifts with the corner, from -0.65 uA at ss, 85 C to +1.3 uA at ff,
+-40 C on nodes 1 and 3, and spreads by about 0.5 uA sigma from die to die
+with the ratio of the NBIAS and PBIAS currents in the averaging level
+shift. The sinks now carry 1.4 unit currents, the injectors are 5 um wide
+so that the gain node still clears the mirror at ss, 85 C, and the loads
+run at half their current so that the gain stage has room for the range
+(3.11 to 3.13). Every one of the 30 dies holds its nodes within 3.1 mV
+with +1 uA and -1 uA at slow, fast, tt, ss, 85 C and ff, -40 C
+(schematic), and the least injector current left is 0.24 uA, in one die
+at ff, -40 C with +1 uA.
+
+3.11 Sinks raised alone
+-----------------------
+
+Sinks of 2.5 unit currents on the old gain stage pulled the gain node below
+the NMOS mirror's cascode at ss, 85 C (57 mV to 69 mV inside triode) and
+cut node 2's loop margin at ff, -40 C, 1.32 V to 33 degrees, because the
+injector's transconductance rose with its current (schematic). The sink
+current was lowered to 1.4 units and the stage's headroom was found
+elsewhere.
+
+3.12 Wide-swing NMOS mirror
+---------------------------
+
+A wide-swing mirror with a separate cascode bias was tried to lower the
+gain node's floor. The 16 um mirror devices reach a gate voltage of only
+0.16 V at ff, 85 C, so the input cascode could not stay saturated, and the
+nodes sat 6 mV off at the fast corner. The stacked-diode cascode was kept,
+and its floor sets the injector width instead.
+
+3.13 Copies of the gain stage in triode
+---------------------------------------
+
+The case of 7.6 (R4-13) is mended. The cascode gate current came from a
+quarter pair copy of 0.25 um by 1 um, whose current does not follow the
+long DDA devices over the corners, and a lower gate alone moved the copies
+from 13 mV inside triode at ss, -40 C to 170 mV above saturation at ff,
+85 C. The gate current now comes from a 1 um by 8 um device that matches
+the DDA, into a 1 um by 4.5 um diode, and the loads and copies run at half
+the current. The copies keep 53 mV to 98 mV above the model's Vdsat over
+the five corners (schematic operating point at the trimmed code, and
+84 mV, 65 mV and 98 mV at tt, ss, -40 C and ss, 85 C in the operating-point
+record).
+
+Two bias devices were squeezed by the lower gate. XKR had 40 mV too little
+at ss, 85 C, 1.08 V, because the stacked diode of the NMOS mirror sits
+high, so the mirror cascodes are now 16 um by 4 um (lower gate voltage)
+and XKR keeps 57 mV in the record. XKT itself works 47 mV inside triode at
+ss, 85 C (115 mV at code 13), where the cascodes' body effect asks for a
+large gate drive. It only sets the cascode gate, whose current then falls
+a little, and the copies keep their 98 mV. A gate for XKT taken from the
+NMOS mirror instead gives a second operating point with no current in the
+reference path (the slow corner fell to ngspice's transient fallback), so
+it was not kept.
+
+3.14 Supply rejection with fewer copies
+---------------------------------------
+
+Halving the DDA current with copies of one finger (1/8) and 6 um loads
+left about 7 dB less loop gain at 1 MHz, and the supply-ripple output at
+the fast corner rose from 3.9 nA to 5.1 nA rms over 30 dies (7.8 nA to
+10.1 nA worst, schematic). Copies of two fingers (1/4) restore the loop
+gain and give 3.4 nA rms and 6.7 nA worst. They also reduce the copy
+ratio error, so the loads went back to 4 um for a higher pole at SENSE.
+
+3.15 Loop margin with the larger stage
+--------------------------------------
+
+The wider injectors with their larger current raised the loop gain by
+about 4 dB, and the half-current loads lowered the pole at SENSE, which
+left node 2's loop with 42 degrees at ff, -40 C, 1.32 V under the old
+60 kOhm and 3.75 pF (schematic). The compensation is now 42 kOhm and
+7.35 pF, which moves the zero from 710 kHz to 520 kHz and keeps node 2's
+crossover below 3 MHz.
+
 4 Whole circuit
 ===============
 
@@ -341,6 +426,20 @@ current (its gain node at 0.90 V). Sinks twice as wide, for twice the
 injector current, brought the loop margin at ff, -40 C, 1.32 V down to 51.3
 degrees and the attenuation at the fast corner to 28.9 dB (schematic), so
 they were not kept. The row stays unmet.
+
+5.7 Node offsets after the rework of the loops
+----------------------------------------------
+
+Switching mismatch off group by group in 30 dies at the fast corner
+(schematic) showed the ratio of the PMOS loads to their copies as the
+largest contributor (node offset sigma 1.5 mV falling to 1.0 mV without
+it), ahead of the DDA and the NMOS mirror, each near 0.5 mV. Copies of two
+fingers at twice the current (3.14) cut that share. With the loops of
+3.10 to 3.15 the largest node offset in 90 dies is 4.21 mV, 3.68 mV and
+4.81 mV at tt, slow and fast, and 4.85 mV with +1 uA or -1 uA of source
+current into each input (mismatch bench, extracted core), so the 5 mV bar
+of 5.6 is met. The fast corner keeps the least margin, 0.19 mV. The loop's
+systematic offset there is 0.59 mV (ac bench).
 
 6 Crossings
 ===========

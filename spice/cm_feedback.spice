@@ -57,20 +57,22 @@ XKR   CASCODE        CASCODE_BIAS   REFERENCE_TOP  VDD  sg13_lv_pmos  w=16u     
 
 * cascoded NMOS mirror
 * The NMOS output conductance hardly falls with length in this kit, so
-* the mirror output is cascoded from a stacked diode.
+* the mirror output is cascoded from a stacked diode. The cascodes are
+* long and wide for a low gate voltage, which leaves room above the stack
+* for XKR at ss, 85 C, and for less DIBL from the swing of GAIN.
 * IC 1, low gate voltage for the stack
-XNC1  CASCODE        CASCODE        MIRROR         VSS  sg13_lv_nmos  w=8u      l=2u    ng=1  as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u
+XNC1  CASCODE        CASCODE        MIRROR         VSS  sg13_lv_nmos  w=16u     l=4u    ng=1  as=5.44p   ad=5.44p   ps=32.68u  pd=32.68u
 * The mirror ratio error is a node offset, largest at ss and -40 C.
 * eight 4u/16u fingers, IC 2, L for matching
 XNM1  MIRROR         MIRROR         VSS            VSS  sg13_lv_nmos  w=32u     l=16u   ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
 * IC 1, copy of the stacked diode
-XNC2  GAIN           CASCODE        MIRROR_LOW     VSS  sg13_lv_nmos  w=8u      l=2u    ng=1  as=2.72p   ad=2.72p   ps=16.68u  pd=16.68u
+XNC2  GAIN           CASCODE        MIRROR_LOW     VSS  sg13_lv_nmos  w=16u     l=4u    ng=1  as=5.44p   ad=5.44p   ps=32.68u  pd=32.68u
 * eight 4u/16u fingers, copy of the mirror diode
 XNM2  MIRROR_LOW     MIRROR         VSS            VSS  sg13_lv_nmos  w=32u     l=16u   ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
 
 * lag compensation
 * The zero at 520 kHz flattens the gain stage below the crossover, so the
-* node capacitance sets a crossover of 0.6 MHz to 2 MHz. Node 2 has the
+* node capacitance sets a crossover of 0.6 MHz to 3 MHz. Node 2 has the
 * least capacitance and the most loop gain and sets both parts: the
 * resistor keeps its crossover below the poles of GAIN and SENSE, and the
 * capacitor keeps the zero under the crossover of nodes 1 and 3.
