@@ -170,11 +170,12 @@ gives the reason for every size beside the device.
        on the extracted edge. Rs and RL are 0.89 and 0.90 units, and the
        node-2 cancellation is five 0.44 um by 1.5 um segments in series.
    * - cm_feedback
-     - tailless differential-difference pair of four 6 um by 6 um NMOS with
-       diode loads of eight 4 um by 4 um fingers, a gain stage of 1/8
-       copies with PMOS cascodes and a cascoded NMOS mirror of 32 um by
-       16 um, 4 um by 2 um PMOS injectors, and two NBIAS unit sinks in
-       series on each node. The compensation is 60 kOhm and 3.75 pF.
+     - tailless differential-difference pair of four 4.2 um by 8.4 um NMOS
+       (half the pair copies' W/L) with diode loads of eight 4 um by 4 um
+       fingers, a gain stage of 1/4 copies with PMOS cascodes biased from
+       a 1 um by 8 um device on VREF, a cascoded NMOS mirror of 32 um by
+       16 um, 5 um by 2 um PMOS injectors, and two 1.4 unit NBIAS sinks in
+       series on each node. The compensation is 42 kOhm and 7.35 pF.
    * - bias_generator
      - beta multiplier of ratio 4 built from unit devices with a 24.7 kOhm
        rppd resistor, and a start-up branch. NBIAS and PBIAS give 5 uA in a
@@ -285,6 +286,18 @@ The tuning loop of R4-1 (fingered loads under a current-mirror servo, and
 an output stage that sinks 1.5 I_T) draws about 18 uA more, for 0.898 mW
 in the power bench at typical on the extracted core. It adds about
 1,300 um2 of MIM, 340 um2 of gate area and 150 um2 of rppd.
+
+The common-mode loops were reworked for the range of R4-2 (doc/failures.rst
+3.10 to 3.15). Their differential-difference pairs draw half the current,
+which takes the power at typical to 0.791 mW (power bench, extracted core).
+The longer DDA row, the larger compensation capacitor and the longer mirror
+cascodes widen each cm_feedback cell from 116.9 um to 139.8 um and raise it
+by 4 um, so the drawn core grows to 0.144 mm2. The injectors and sinks carry
+about 1.4 times their former current at a larger overdrive, which lowers
+their noise per unit of current by about a quarter but raises their share
+of the noise power at ss, 85 C, 1.08 V from about 7 % to about 9 %. The
+noise bench at slow_hot reads 25.90 nA against 25.51 nA before (extracted
+core), against the 25 nA limit.
 
 8 Filter model
 ==============
@@ -427,21 +440,17 @@ block of 118 um cannot meet them alone.
 
 The items below are known and not yet closed. Each figure names its source.
 
-* One die of 90 puts a node 7.0 mV from VTUNE at the slow corner (extracted)
-  against the 5 mV row, because its loop runs out of injector current
-  (doc/failures.rst 5.6).
-* The common-mode loop margin is 61 to 63 degrees at the three corners
-  (extracted), under the 65 degree goal.
+* The common-mode loop margin is 60.9 degrees at ff, -40 C, 1.32 V (node 2)
+  and 64.9 to 68.4 degrees at the other corners (extracted), under the
+  65 degree goal at two of them.
 * The noise at slow_hot is 21.7 nA (extracted), over the 20 nA goal
   (Design failures, 1.11).
-* The gate capacitance of the larger pair copies lowers the edge at the
-  reset code by about 2 %, and the extracted slow corner is trimmed to
-  code 14 until the node capacitors are re-centred on the extracted edge.
-* The tuning loop keeps 55.2 degrees at fast_cold, code 0 and 1.32 V,
-  0.2 degrees over its row, because the replica halves load the trim taps
-  (Design failures, 1.15).
-* The gain-stage copies of every common-mode loop work 40 mV to 88 mV
-  inside triode by the model's vdss (schematic, doc/operating_points.rst,
-  doc/failures.rst 7.6).
+* The cascode gate device XKT of every common-mode loop works 47 mV inside
+  triode at ss, 85 C, 1.08 V (doc/operating_points.rst, doc/failures.rst
+  3.13). The gain-stage copies stay in saturation.
+* The outputs put a standing common-mode current on nodes 1 and 3 that
+  drifts from -0.65 uA at ss, 85 C to +1.3 uA at ff, -40 C and spreads by
+  about 0.5 uA sigma over the dies (doc/failures.rst 3.10). The loops absorb
+  it, at the cost of 1.4 unit sinks.
 * The differential-difference pair reads the differential swing as common
   mode (square law), which sets the distortion at -56 to -59 dBc.
