@@ -646,6 +646,31 @@ current into each input (mismatch bench, extracted core), so the 5 mV bar
 of 5.6 is met. The fast corner keeps the least margin, 0.19 mV. The loop's
 systematic offset there is 0.59 mV (ac bench).
 
+5.8 Node offset sigma of the combined loops
+-------------------------------------------
+
+The first full sign-off run on the combined circuit (the loops of 3.10 to
+3.15 with the noise work of 1.9 to 1.15 and the capacitors of 1.16, clean
+clone of commit db12f79) read 5.38 mV at node 2 of fast sample 18 and
+4.39 mV in sample 26, against 5 mV. The same seeds draw other values for
+each device once the netlist changes, so these are not the dies of 5.7.
+Every sample runs with the same seed at every corner, and those two dies are
+the largest at tt and slow too (4.78 mV and 4.28 mV). The node-2 loop of
+sample 18 is in range: 0.5 uA into or out of node 2 moves the node by
+0.015 mV. Operating points of 120 seeded dies at the fast corner at code 2
+(extracted core) put the node offset sigma at 1.29 mV with a mean of
+0.6 mV. Switching mismatch off in one group of devices of all three loops
+at a time (120 further dies each) gives the shares of the variance: the
+gain-stage copies 0.66 mV2, the DDA loads 0.41 mV2, the DDA 0.36 mV2 and the
+NMOS mirror 0.24 mV2; cascodes, injectors, sinks and the cascode bias add
+nothing measurable. The copies and loads weigh so much because the DDA
+runs at IC 18 (its gate at VTUNE and its source at VSS), so a 0.5 %
+ratio error reads as 0.65 mV at the node, and that IC does not depend on
+the DDA's W/L. Halving the loads' W/L, copies of the whole load current or
+8 um long loads and copies each cut the sigma by 10 % to 25 % by hand, and
+each costs the copies' 53 mV of headroom (3.13) or the loop margin of 5.3
+and 3.15; none was tried in this work. The rows stay unmet with 5.38 mV.
+
 6 Crossings
 ===========
 
@@ -739,4 +764,18 @@ cascode gate leaves about 0.22 V across them, against a Vdsat of 0.22 V to
 cascodes, so the loop still works and every row holds, but the copy ratio
 then depends on the cascodes' Vgs match as well. A larger Vsd needs the
 same amount from the cascode or from the injector's Vsg at GAIN, which
-leaves about 0.5 V for both devices at tt. The case is not mended yet.
+leaves about 0.5 V for both devices at tt. The copies now keep 53 mV to
+98 mV above saturation (3.13).
+
+7.7 Power-up stopped by the time step
+-------------------------------------
+
+The first full run of the sign-off spec check on the combined loops
+(clean clone of commit db12f79) lost six runs to "timestep too small" in
+the power-up transient that seeds every operating point: the cmfb and
+model benches at fast_cold and the mismatch and supply-ripple benches of
+two tt dies, each at 3 us to 4.3 us, while the bias generator was still
+lifting NBIAS. With steps of at most 20 ns instead of 100 ns each of these
+power-ups runs through, and at tt both step limits end in the same state to
+20 nV. The finer power-up takes twice as long (18 s against 8.5 s), so it
+is only run when the first one stops on the time step (measure/bench.py).

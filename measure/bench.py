@@ -112,15 +112,24 @@ class Corner:
 # The power-up transient of the start-up bench settles within 20 us at
 # every corner; 50 us leaves margin. It starts from every node at 0 V
 # (uic), as the supply does, so no operating point is needed.
-SETTLE_CONTROL = """
+SETTLE_STEP = "100n"
+SETTLE_CONTROL = f"""
 .control
-tran 20n 50u 49.9u 100n uic
+tran 20n 50u 49.9u {SETTLE_STEP} uic
 set wr_vecnames
 set wr_singlescale
 wrdata settled.txt all
 .endc
 """
 SETTLE_BODY = "Iin      iinn     iinp     dc 0" + SETTLE_CONTROL
+
+# With steps of up to 100 ns the kit's MOS model now and then stops the
+# power-up with "timestep too small" while the bias generator is still
+# starting (fast_cold, and two tt mismatch dies of the combined loops,
+# failures 7.7). The same power-up with steps of at most 20 ns runs
+# through and ends in the same state to 20 nV at tt; it takes twice as
+# long, so it is the second try and not the first.
+SETTLE_FINE_STEP = "20n"
 
 
 POWER_UP = "pwl(0 0 1u {vdd})"
@@ -129,7 +138,13 @@ POWER_UP = "pwl(0 0 1u {vdd})"
 def powered_up_nodeset(deck, folder):
     """.nodeset of every node at its voltage at the end of a power-up deck (SETTLE_CONTROL)."""
     (folder / "settled.txt").unlink(missing_ok=True)
-    ngspice.run(deck, folder, "settle", {})
+    try:
+        ngspice.run(deck, folder, "settle", {})
+    except MeasurementError as error:
+        if "timestep too small" not in str(error).lower() or SETTLE_CONTROL not in deck:
+            raise
+        fine = SETTLE_CONTROL.replace(f" {SETTLE_STEP} uic", f" {SETTLE_FINE_STEP} uic")
+        ngspice.run(deck.replace(SETTLE_CONTROL, fine), folder, "settle", {})
     nodes = ngspice.settled_nodes(folder / "settled.txt")
     return ".nodeset\n" + "\n".join(f"+ v({node})={value:.6g}" for node, value in nodes.items())
 

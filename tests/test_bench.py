@@ -130,3 +130,36 @@ def test_failed_bench_exits_one(capsys):
     assert bench.main(failing, "ac") == 1
     assert "ac bench failed: no ac.txt" in capsys.readouterr().err
     assert bench.main(lambda: 0, "ac") == 0
+
+
+def power_up_runs(monkeypatch, failures):
+    """Stand-in for ngspice.run: each deck's step limit, and a settled table once failures are spent."""
+    steps = []
+
+    def run(deck, folder, name, outputs):
+        steps.append(deck.split(" uic")[0].split()[-1])
+        if failures:
+            raise MeasurementError("ngspice run settle failed:\n" + failures.pop(0))
+        (folder / "settled.txt").write_text("time vtune\n5e-05 0.458\n")
+        return {}
+    monkeypatch.setattr(bench.ngspice, "run", run)
+    return steps
+
+
+def test_power_up_retries_a_time_step_stop_with_finer_steps(tmp_path, monkeypatch):
+    deck = "* power-up\n" + bench.SETTLE_BODY + ".end\n"
+    steps = power_up_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 3.03e-06"])
+    nodeset = bench.powered_up_nodeset(deck, tmp_path)
+    assert steps == [bench.SETTLE_STEP, bench.SETTLE_FINE_STEP]
+    assert "v(vtune)=0.458" in nodeset
+
+
+def test_power_up_raises_other_errors_and_a_second_stop(tmp_path, monkeypatch):
+    deck = "* power-up\n" + bench.SETTLE_BODY + ".end\n"
+    power_up_runs(monkeypatch, ["Error: no such vector adcn"])
+    with pytest.raises(MeasurementError):
+        bench.powered_up_nodeset(deck, tmp_path)
+    steps = power_up_runs(monkeypatch, ["Timestep too small", "Timestep too small"])
+    with pytest.raises(MeasurementError):
+        bench.powered_up_nodeset(deck, tmp_path)
+    assert steps == [bench.SETTLE_STEP, bench.SETTLE_FINE_STEP]
