@@ -259,3 +259,122 @@ loop, unless a case says otherwise.
        forbidden. A copy of trim_control without the agreement rule gives
        754 failures in the same bench.
      - logic bench (tests/cases/trim_control_cases.txt), row logic_bench
+
+4 Review of the drawn core, the model and the logic
+===================================================
+
+A fourth review read the drawn core, the model and the logic against the
+specification's ranges: both supply ends, every trim code, the source
+current that the ports allow and the corners hot with wcs passives and
+cold with bcs passives. The lock gained the corners slow_hot (ss, 1.08 V,
+85 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs), the tuning loop margin at
+1.08 V and 1.32 V at every corner, and the supply-ripple samples at tt, slow
+and fast. The cases below are those of the circuit; the layout cases R4-6
+to R4-11 and the power-down cases R4-14 and R4-15 belong to the next work
+on the whole drawn IP and stay open. Figures are from the sign-off run
+named in the design note (extracted integrators, schematic bias and tuning
+loop) unless a case names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4-1
+     - Serious. The tuning replica's loads were single 192 um PMOS fingers,
+       at half the current density of narrow fingers, and the drain servo's
+       range existed only through that. The loop limit-cycled at ss, -40 C,
+       1.32 V at code 0 (-207 degrees in the first five-corner run) and
+       lost regulation at ss with bcs passives, 85 C, 1.08 V at code 15.
+     - Fixed. The loads are 24 fingers of 8 um under a current-mirror
+       servo whose output reaches from 0.1 V to 0.1 V under VDD, the
+       amplifier's output stage sinks 1.5 I_T so that its first stage keeps
+       its gain with the drains at 0.7 V, a detector at the string's top
+       recovers a loop that overruns at 1.08 V, and the Miller zero sits
+       near 4 MHz (doc/failures.rst 2.10 to 2.14). The tuning bench runs
+       codes 0, 8, 15 and the trimmed code at both supply ends; the margin
+       is 64.7 degrees at least (fast_cold, 1.32 V) and 68.9 to 81.1
+       degrees at the other corners. Both crossings left the pending list;
+       make crossings runs all 16 codes (doc/crossings.rst).
+     - locked row tuning_loop_margin at 1.08 V and 1.32 V at every corner;
+       own row tuning_hot_low_supply; make crossings
+   * - R4-2
+     - Serious. Node 1's loop absorbed source common-mode current only by
+       throttling its injector, so 1 uA a terminal left about 0.6 uA of
+       range, inside the die-to-die spread of the outputs' standing
+       current.
+     - Fixed for the source current. The sinks carry 1.4 unit currents, the
+       injectors are 5 um wide and the loads run at half their current
+       (doc/failures.rst 3.10 to 3.15). With +1 uA and with -1 uA into each
+       input no node of any die moves by more than 0.05 mV at the slow and
+       fast corners. The node offset itself misses its own 5 mV bar in
+       one die of 30 (5.38 mV at node 2 at the fast corner), a sense
+       offset of the loop and not its range; both rows stay on the pending
+       list with the attribution of doc/failures.rst 5.8.
+     - mismatch bench with source current; own rows mismatch_cm_offset and
+       mismatch_source_cm_offset (pending)
+   * - R4-3
+     - Serious. At ss, -40 C, 1.32 V the fast and slow supply ramps left
+       VTUNE two codes of G apart at the reset code, and no row saw it.
+     - Fixed. After the fast ramp the old follower servo could not lift
+       the load gates past about 0.84 V, so RAISE and LOWER took turns in a
+       relaxation cycle of 0.5 us (doc/failures.rst 2.11). With the servo
+       of R4-1 both ramps end within 0.0004 mV of each other at every
+       corner, and VTUNE moves by at most 0.022 mV over the last 10 us of
+       either ramp.
+     - own rows tuning_startup_agreement and tuning_startup_settled (at
+       most 2 mV) at every corner
+   * - R4-4
+     - Serious. The input noise at slow_hot was 25.5 nA against 25 nA.
+     - Fixed. Pair copies of 1.5 um by 1.5 um (2.25 times the gate area at
+       the same W/L), average sources and diodes of 3 um length in fingers
+       of at most 8 um, outputs re-trimmed for the node-2 residual
+       (doc/failures.rst 1.9 to 1.15). A .noise split at slow_hot
+       (schematic) put the pair copies' flicker noise at 14.1 nA before and
+       9.5 nA after, the average sources' white noise at 13.5 nA and
+       11.7 nA, and the total at 25.0 nA and 20.9 nA. The extracted core
+       reads 15.0 nA to 21.7 nA over the five corners, under the limit;
+       the 20 nA goal is missed at slow_hot (21.7 nA, three attempts in
+       doc/failures.rst 1.11), and the 15 nA stretch row is printed as
+       missed.
+     - locked row input_noise at every corner; make crossings runs the
+       noise bench at every crossing
+   * - R4-5
+     - Serious. The realised transmission zero sat near 2.45 times the
+       edge, so the attenuation fell below 28 dB once the edge passed
+       about 4.40 MHz, inside the window (27.5 dB at code 10, 4.473 MHz,
+       on the landed circuit).
+     - Fixed. C2 is 0.455 pF drawn and the node capacitors were re-centred
+       on the extracted edge, which puts the zero at 2.34 times the edge
+       (doc/failures.rst 1.16). With the edge at the highest code inside
+       the window the attenuation is 29.9 dB to 30.1 dB over the five
+       corners. The attenuation at the trimmed code fell from about 31.8 dB
+       to 29.7 dB to 30.3 dB, the cost of the correct zero.
+     - own row window_top_attenuation (ac bench) at every corner
+   * - R4-12
+     - Minor. The supply-ripple row ran its 30 samples at tt only.
+     - Fixed in the lock. The row runs its samples at tt, slow and fast.
+     - locked row supply_rejection
+   * - R4-13
+     - Minor. The common-mode gain-stage copies sat 40 mV to 88 mV inside
+       triode by the model's own saturation voltage.
+     - Fixed. The cascode gate comes from a long device matched to the DDA
+       into a 1 um by 4.5 um diode, and the loads and copies run at half
+       the current; the copies keep 53 mV to 98 mV above saturation over
+       the five corners (schematic operating point, doc/failures.rst
+       3.13). The cascode gate device XKT itself works 47 mV inside triode
+       at ss, 85 C, 1.08 V, which moves only the cascode gate.
+     - operating-point record (make op-records)
+   * - R4-16
+     - Moderate. The larger pair copies of R4-4 leave no margin against the
+       plan's computed 50 mV wired-across rule at ff, 85 C.
+     - Fixed by a measured rule. The thd bench prints the least
+       drain-source margin above the model's saturation voltage over all
+       32 pair copies during an 8 uA peak tone at 500 kHz and at 4.2 MHz;
+       it is 98 mV at the fast corner and 156 mV at fast_cold against
+       25 mV. The noise goal and power are reported together in the design
+       note: 21.7 nA at slow_hot and 0.78 mW at typical.
+     - own row pair_saturation (thd bench) at every corner

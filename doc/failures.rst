@@ -779,3 +779,6 @@ lifting NBIAS. With steps of at most 20 ns instead of 100 ns each of these
 power-ups runs through, and at tt both step limits end in the same state to
 20 nV. The finer power-up takes twice as long (18 s against 8.5 s), so it
 is only run when the first one stops on the time step (measure/bench.py).
+After the resizing of XMTD in 2.15 the same stop came back in other runs of
+the combined circuit; the retry covers every bench that seeds its operating
+point from a power-up.
