@@ -182,6 +182,23 @@ the edge, and the node capacitors were re-centred for 4.21 MHz at code 8
 (4.489 MHz) keeps 30.0 dB, and the own row window_top_attenuation holds
 it at every corner.
 
+1.17 Level-shift servo squeezed after the noise work
+---------------------------------------------------
+
+The operating-point record of the combined circuit (make op-records on
+commit b497a6b, schematic) puts the tail XST of every level-shift servo
+7 mV, 3 mV and -4 mV from the model's saturation voltage at tt, slow and
+ss, 85 C, 1.08 V (30 mV and 27 mV before), and the servo's VREF-side
+device XSB 12 mV inside it at ss, 85 C, 1.08 V. The tail sits one Vgs of
+the weak-inversion servo pair below VREF, and VREF (VTUNE) is 16 mV lower
+at tt with the 1.5 um pair copies, whose threshold is lower. XSB's drain
+is AVG, one Vsg of the 3 um long diode under VDD, which is higher than
+that of the former 2 um diode at 1.08 V. The two margins share
+AVG - Vdsat(XSB) - Vdsat(XST), which is -16 mV at ss, 85 C, 1.08 V, so a
+longer or wider servo pair moves the shortfall from one device to the
+other, and a shorter diode gives back the noise of 1.11. Every row holds
+at the five corners with the servo as it is; the case is not mended.
+
 2 Tuning loop
 =============
 
@@ -347,6 +364,15 @@ starting. Removing XMTD, resizing XMOC by 3 % or one servo capacitor by
 of that transient rather than an event of the circuit. XMTD is now 4 um
 by 4 um, which also lowers its DIBL with TOP high, and all 90 samples of
 the psrr bench at tt, slow and fast run.
+
+2.16 Drain servo tail near its saturation voltage
+-------------------------------------------------
+
+The same record puts the drain servo's tail XMST of the tuning replica
+8 mV inside the model's saturation voltage at tt and 2 mV above it at
+ss, 85 C, 1.08 V (23 mV at slow). It sits one Vgs of the weak-inversion
+servo pair under the replica drains. The tuning rows hold at every corner
+and crossing (2.14, doc/crossings.rst); the case is not mended.
 
 3 Common-mode loops and bias
 ============================
