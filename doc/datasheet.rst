@@ -211,80 +211,89 @@ coefficient of one device of every branch, at 1.2 V (tt, 27 C) and at
 at trim code 8 with no signal. IC is Id over Ispec W/L, with Ispec per
 square extracted from the kit's PSP models at the device's length.
 
-===================================  ========  ===================  ===================
-Branch, device                       W/L (um)  Margin (mV)          IC
-                                               tt / ss -40 / ss 85  tt / ss -40 / ss 85
-===================================  ========  ===================  ===================
-Unit output: PMOS average source     7.13/2    527 / 431 / 292      8.4 / 7.2 / 8.2
-Unit output: pair copy half          0.375/1   255 / 346 / 282      10.2 / 7.4 / 12.4
-Averaging pair: level-shifted diode  10/2      492 / 424 / 301      8.2 / 7.1 / 8.1
-Averaging pair: pair half            0.5/1     293 / 352 / 274      10.2 / 7.8 / 12.5
-Level shift: return source           4/2       465 / 408 / 280      12.3 / 10.1 / 10.7
-Level shift: sink                    1/2       429 / 359 / 213      12.8 / 8.6 / 13.2
-Shift servo: pair                    40/1      137 / 228 / 108      0.21 / 0.12 / 0.15
-Shift servo: tail                    2/2       30 / 30 / 27         12.1 / 8.5 / 13.2
-DDA: diode load                      32/4      342 / 428 / 355      8.8 / 11.9 / 8.6
-DDA: sense device                    4.2/8.4   400 / 266 / 158      17.6 / 19.9 / 21.3
-Gain stage: PMOS copy                8/4       84 / 65 / 98         8.7 / 11.6 / 8.5
-Gain stage: PMOS cascode             16/1      117 / 225 / 98       1.2 / 1.5 / 1.1
-Gain stage: NMOS output cascode      16/4      277 / 93 / 65        1.1 / 1.2 / 1.3
-Gain stage: NMOS mirror output       32/16     127 / 206 / 103      2.2 / 2.4 / 2.6
-Injector over a node                 5/2       536 / 429 / 298      7.4 / 7.5 / 7.7
-Node sink, upper unit                1.4/2     223 / 324 / 250      6.2 / 4.3 / 6.7
-Loss cancellation: PMOS source       0.445/2   525 / 431 / 293      10.5 / 8.6 / 9.7
-Loss cancellation: top segment       0.29/1    203 / 307 / 223      2.0 / 1.3 / 2.4
-Output copy into the ADC: source     9.99/2    402 / 334 / 244      8.2 / 7.1 / 8.1
-Output copy into the ADC: pair half  0.496/1   383 / 442 / 331      10.4 / 8.0 / 12.7
-Bias: PMOS unit source               4/2       500 / 439 / 295      12.3 / 10.1 / 10.7
-Bias: NMOS diode                     1/2       246 / 318 / 255      12.3 / 8.5 / 13.3
-Ladder source over the rppd string   8/4       407 / 350 / 165      12.1 / 10.0 / 10.5
-Replica: drain load                  192/2     558 / 450 / 331      3.3 / 3.1 / 3.8
-Replica: pair copy half              0.5/1     217 / 319 / 228      17.1 / 13.0 / 20.2
-Replica: reference unit              8/4       494 / 410 / 272      12.1 / 10.0 / 10.6
-Replica: follower sink               1/2       251 / 158 / 23       12.4 / 8.0 / 12.6
-Tuning amplifier: input pair         10/4      278 / 221 / 41       0.21 / 0.09 / 0.19
-Tuning amplifier: input tail         0.15/2    35 / 97 / 90         13.9 / 6.3 / 12.5
-Tuning amplifier: output device      1/2       72 / 229 / 78        24.2 / 16.7 / 26.1
-===================================  ========  ===================  ===================
+===================================  ==========  ===================  ===================
+Branch, device                       W/L (um)    Margin (mV)          IC
+                                                 tt / ss -40 / ss 85  tt / ss -40 / ss 85
+===================================  ==========  ===================  ===================
+Unit output: PMOS average source     5.5/3       492 / 423 / 260      16.2 / 13.5 / 15.4
+Unit output: pair copy half          0.5625/1.5  243 / 325 / 261      10.0 / 7.1 / 11.9
+Averaging pair: level-shifted diode  7.5/3       469 / 423 / 284      16.0 / 13.4 / 15.3
+Averaging pair: pair half            0.75/1.5    267 / 324 / 237      10.0 / 7.4 / 11.9
+Level shift: return source           4/2         494 / 441 / 322      12.3 / 10.1 / 10.7
+Level shift: sink                    1/2         348 / 304 / 120      12.6 / 8.4 / 12.9
+Shift servo: pair, VREF side         40/1        228 / 211 / -12      0.1 / 0.1 / 0.2
+Shift servo: tail                    2/2         7 / 3 / -4           11.9 / 8.3 / 13.0
+DDA: diode load                      32/4        337 / 420 / 348      7.9 / 9.4 / 7.5
+DDA: sense device                    4.2/8.4     423 / 305 / 194      15.8 / 15.8 / 18.5
+Gain stage: PMOS copy                8/4         77 / 53 / 92         7.7 / 9.2 / 7.4
+Gain stage: PMOS cascode             16/1        138 / 255 / 122      1.0 / 1.1 / 0.9
+Gain stage: cascode gate sink        1/8         255 / 186 / -2       13.6 / 12.3 / 15.8
+Gain stage: NMOS output cascode      16/4        281 / 107 / 74       1.0 / 1.0 / 1.1
+Gain stage: NMOS mirror output       32/16       123 / 200 / 97       1.9 / 1.9 / 2.3
+Injector over a node                 5/2         549 / 455 / 322      7.7 / 7.6 / 8.0
+Node sink, upper unit                1.4/2       206 / 297 / 224      6.1 / 4.3 / 6.7
+Loss cancellation: PMOS source       0.325/3     489 / 425 / 262      20.8 / 16.5 / 18.5
+Loss cancellation: top segment       0.44/1.5    193 / 287 / 203      1.9 / 1.3 / 2.3
+Output copy into the ADC: source     7.61/3      350 / 300 / 186      15.9 / 13.3 / 15.2
+Output copy into the ADC: pair half  0.7395/1.5  386 / 447 / 336      10.3 / 7.7 / 12.2
+Bias: PMOS unit source               4/2         500 / 439 / 295      12.3 / 10.1 / 10.7
+Bias: NMOS diode                     1/2         246 / 318 / 255      12.3 / 8.4 / 13.3
+Ladder source over the rppd string   8/4         423 / 377 / 192      12.1 / 10.0 / 10.5
+Replica: drain load, 24 fingers      192/2       588 / 488 / 369      3.2 / 2.8 / 3.5
+Replica: pair copy half              0.75/1.5    201 / 297 / 210      17.1 / 12.7 / 19.6
+Replica: reference unit              8/4         513 / 438 / 295      12.1 / 10.0 / 10.6
+Replica: drain servo input           16/4        282 / 228 / 44       0.7 / 0.5 / 0.8
+Replica: drain servo tail            1/2         -8 / 23 / 2          11.4 / 7.6 / 12.4
+Replica: drain servo output source   4/4         235 / 341 / 246      11.6 / 9.2 / 10.1
+Tuning amplifier: input pair         10/4        408 / 324 / 192      0.2 / 0.1 / 0.2
+Tuning amplifier: input tail         0.15/2      9 / 59 / 54          13.8 / 6.2 / 12.4
+Tuning amplifier: output source      56/4        708 / 565 / 510      2.1 / 2.2 / 1.9
+Tuning amplifier: output sink        3/2         120 / 239 / 127      13.0 / 9.9 / 14.2
+===================================  ==========  ===================  ===================
 
-The pair devices sit at IC 7 to 13 with L = 1 um, the mirrors and average
-sources at IC 7 to 13 with L = 2 um, and the DDA at IC 18 to 21 with its
-large area for matching, at half the W/L of a pair copy. The weak-inversion servos and the amplifier's
-input pair are chosen for low Vgs, and the cascodes for low Vdsat.
+The pair devices sit at IC 7 to 12 with L = 1.5 um, the mirrors at IC 8 to
+13 with L = 2 um, the average sources and diodes at IC 13 to 16 with
+L = 3 um for lower flicker noise, and the DDA at IC 16 to 19 with its
+large area for matching, at half the W/L of a pair copy. The
+weak-inversion servos and the amplifier's input pair are chosen for low
+Vgs, and the cascodes for low Vdsat.
 
-The gain-stage copies of every common-mode loop keep 65 mV to 98 mV above
-the model's vdss in this table and 53 mV at ff, -40 C, 1.32 V. The device
-that sets their cascode gate (XKT) works 47 mV inside triode at ss, 85 C,
-which lowers the gate current a little and leaves the copies in
-saturation. The shift-servo tail, the amplifier's input tail and, at ss,
-85 C, the replica's follower sink and the amplifier's input pair keep less
-than 50 mV.
+The gain-stage copies of every common-mode loop keep 53 mV to 92 mV above
+the model's vdss in this table. Some tails and one servo device keep less
+than 50 mV. The level-shift servo's tail XST keeps 7 mV and 3 mV at tt and
+ss, -40 C, and at ss, 85 C it is 4 mV inside vdss with the servo's VREF
+side 12 mV inside, because AVG sits one Vsg of the 3 um diode under VDD
+(doc/failures.rst 1.17). The replica's drain servo tail is 8 mV inside at
+tt (doc/failures.rst 2.16), the amplifier's input tail keeps 9 mV at tt, and the cascode
+gate sink XKT is 2 mV inside at ss, 85 C, which moves only the cascode
+gate. Every row holds at the five corners and the crossings with these
+margins.
 
 8 Power
 =======
 
-The power bench gives 0.876 mW at typical and 1.2 V on the extracted core,
+The power bench gives 0.781 mW at typical and 1.2 V on the extracted core,
 averaged from 40 us to 50 us after power-up. The breakdown below is the
 schematic's settled operating point at typical (``make op-records``), and
-it totals 0.896 mW.
+it totals 0.790 mW.
 
 ==================  ===================  ============  ==========
 Block               Part                 Current (uA)  Power (uW)
 ==================  ===================  ============  ==========
 bias_generator      .                    10.0          12.0
 tuning_loop         trim_ladder          9.8           11.7
-tuning_loop         tuning_replica       290.4         348.4
-tuning_loop         tuning_amplifier     0.8           1.0
-integrator_c1       transconductor       57.4          68.9
-integrator_c1       cm_feedback          71.2          85.4
-integrator_l2       transconductor       75.2          90.3
-integrator_l2       cm_feedback          71.2          85.4
-integrator_c3       transconductor       90.8          108.9
-integrator_c3       cm_feedback          70.2          84.3
-Total               .                    747.0         896.4
+tuning_loop         tuning_replica       291.3         349.5
+tuning_loop         tuning_amplifier     6.7           8.1
+integrator_c1       transconductor       56.9          68.3
+integrator_c1       cm_feedback          40.8          49.0
+integrator_l2       transconductor       73.1          87.8
+integrator_l2       cm_feedback          39.9          47.9
+integrator_c3       transconductor       89.7          107.7
+integrator_c3       cm_feedback          39.9          47.9
+Total               .                    658.2         789.8
 ==================  ===================  ============  ==========
 
-The replica takes 39 % of the power. Its 32 half-width copies a side and
+The replica takes 44 % of the power. Its 32 half-width copies a side and
 32 reference units set the tuning loop's offset, which is the largest
 part of the untrimmed edge spread.
 

@@ -272,32 +272,44 @@ typical. The extracted figures of the filter are in the README.
 7 Power and area
 ================
 
-The mismatch repairs of section 5 raised the power at typical from
-0.628 mW to 0.832 mW (sign-off run of commit 8d16735), against the 1.5 mW
-limit. Most of it is the replica, which now draws twice the current, and
-its 32 reference units. That bench read the supply while the tuning loop
-was still settling (doc/failures.rst 7.4). Read from 40 us to 50 us it
-gives 0.876 mW (sign-off run of commit 0d655a9), and the schematic's
-settled operating point gives 0.896 mW, split by block in the datasheet. The common-mode loops' larger devices add about 3,200 um2 of gate
-area, and the replica and its references about 1,300 um2. The drawn core is
-0.130 mm2.
+The power bench reads 0.781 mW at typical and 1.2 V on the extracted core,
+averaged from 40 us to 50 us after power-up (sign-off run named in
+section 10), against the 1.5 mW limit and the 1.0 mW goal. The landed
+circuit read 0.876 mW in the same bench (sign-off run of commit 97127fc,
+the landed circuit under the five-corner lock). The table below splits the change
+by block from two schematic operating-point records at typical (``make
+op-records``, the landed one on commit 94bbbb2 and the present one on commit
+b497a6b), with the repair that made each difference.
 
-The tuning loop of R4-1 (fingered loads under a current-mirror servo, and
-an output stage that sinks 1.5 I_T) draws about 18 uA more, for 0.898 mW
-in the power bench at typical on the extracted core. It adds about
-1,300 um2 of MIM, 340 um2 of gate area and 150 um2 of rppd.
+================  ================  ==============  ==============  ==========================
+Block             Part              Landed (uA)     Present (uA)    Repair
+================  ================  ==============  ==============  ==========================
+tuning_loop       tuning_replica    290.4           291.3           R4-1, fingered loads
+tuning_loop       tuning_amplifier  0.8             6.7             R4-1, output stage
+integrator_c1     cm_feedback       71.2            40.8            R4-2, DDA at half current
+integrator_l2     cm_feedback       71.2            39.9            R4-2
+integrator_c3     cm_feedback       70.2            39.9            R4-2
+integrator_c1     transconductor    57.4            56.9            R4-4, 1.5 um pair copies
+integrator_l2     transconductor    75.2            73.1            R4-4
+integrator_c3     transconductor    90.8            89.7            R4-4
+All blocks        .                 747.0           658.2           .
+================  ================  ==============  ==============  ==========================
 
-The common-mode loops were reworked for the range of R4-2 (doc/failures.rst
-3.10 to 3.15). Their differential-difference pairs draw half the current,
-which takes the power at typical to 0.791 mW (power bench, extracted core).
-The longer DDA row, the larger compensation capacitor and the longer mirror
-cascodes widen each cm_feedback cell from 116.9 um to 139.8 um and raise it
-by 4 um, so the drawn core grows to 0.144 mm2. The injectors and sinks carry
-about 1.4 times their former current at a larger overdrive, which lowers
-their noise per unit of current by about a quarter but raises their share
-of the noise power at ss, 85 C, 1.08 V from about 7 % to about 9 %. The
-noise bench at slow_hot reads 25.90 nA against 25.51 nA before (extracted
-core), against the 25 nA limit.
+The drawn core grew from 0.130 mm2 to 0.156 mm2. The integrators measure
+291.4 um by 165.1 um, 333.5 um by 164.5 um and 305.5 um by 174.0 um
+(``make layout``). The common-mode loops' longer DDA row, larger
+compensation capacitor and longer mirror cascodes widen each cm_feedback
+cell from 116.9 um to 139.8 um. The pair copies of 1.5 um by 1.5 um and the
+average sources of 3 um length lengthen each transconductor's arrays, and
+C2 shrank to 0.455 pF for the transmission zero (R4-5). The tuning loop
+of R4-1 is not drawn yet, and its schematic adds about 1,300 um2 of MIM,
+340 um2 of gate area and 150 um2 of rppd.
+
+The noise goal and the power were traded as follows. The noise at slow_hot
+fell from 25.5 nA to 21.7 nA (extracted core) at no cost in power, because
+the pair copies kept their W/L and current and gained gate area. Reaching
+the 20 nA goal by G instead would cost about 1.2 mW (design review R4-16),
+so the goal is left open (doc/failures.rst 1.11).
 
 8 Filter model
 ==============

@@ -27,8 +27,14 @@ from measure.wrdata import MeasurementError, read_table  # noqa: E402
 RUN     = ROOT / "build" / "signoff" / "ladder_filter"
 DOC     = ROOT / "doc"
 LIMITS  = [ROOT / "signoff" / "ladder_filter.limits.toml", ROOT / "signoff" / "ladder_filter.toml"]
-CORNERS = ["tt", "slow", "fast"]
-COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
+CORNERS = ["tt", "slow", "fast", "slow_hot", "fast_cold"]
+COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green", "slow_hot": "tab:red",
+           "fast_cold": "tab:purple"}
+
+# Trim is chosen at 27 C and 1.2 V, so slow_hot and fast_cold trim as slow
+# and fast do, and the mismatch rows run at these three corners only.
+TRIM_CORNERS     = ["tt", "slow", "fast"]
+MISMATCH_CORNERS = ["tt", "slow", "fast"]
 SIZE    = (6.4, 4.0)
 DPI     = 100
 
@@ -128,7 +134,7 @@ def plot_response(run, corners, rows, footer):
                  label=f"edge limits {edge_row['min']:g} to {edge_row['max']:g} MHz")
 
     # the attenuation limit sits below each corner's own passband maximum,
-    # so the line is drawn from the lowest of the three
+    # so the line is drawn from the lowest of them
     start, stop = response.STOPBAND_START_HZ / 1e6, response.STOPBAND_STOP_HZ / 1e6
     axis.hlines(min(maxima) - attenuation, start, stop, color="tab:red", linestyle="--", linewidth=0.8,
                 label=f"{attenuation:g} dB attenuation from {start:g} MHz")
@@ -142,7 +148,7 @@ def plot_response(run, corners, rows, footer):
 def plot_trim(run, corners, footer):
     drawing, axis = figure(f"Passband edge against trim code at {bench.TRIM_TEMP:g} C and "
                            f"{bench.TRIM_VDD:g} V", footer)
-    for name in CORNERS:
+    for name in TRIM_CORNERS:
         folders = sorted((extracted(run / "ac" / name)).glob("trim[0-9][0-9]"))
         if not folders:
             raise MeasurementError(f"{run / 'ac' / name}: no trim runs")
@@ -187,7 +193,7 @@ def plot_noise(run, corners, footer):
 
 
 def plot_distortion(run, corners, footer):
-    table = read_table(extracted(run / "thd" / "tt") / "thd" / "tran.txt", 2)
+    table = read_table(extracted(run / "thd" / "tt") / "tone" / "tran.txt", 2)
     time, output = table[:, 0], table[:, 1]
 
     # Every harmonic of a quarter of the tone over one of its periods is
@@ -226,7 +232,7 @@ def plot_mismatch(run, corners, rows, footer):
     row = rows["mismatch_edge"]
     drawing, axis = figure(f"Passband edge over {row['samples']} mismatch samples per corner", footer)
     generator = np.random.default_rng(1)
-    for position, name in enumerate(CORNERS):
+    for position, name in enumerate(MISMATCH_CORNERS):
         folders = sorted((run / "mismatch").glob(f"{name}_sample_*"), key=sample)
         numbers = [sample(folder) for folder in folders]
         if numbers != list(range(1, row["samples"] + 1)):
@@ -247,8 +253,9 @@ def plot_mismatch(run, corners, rows, footer):
     for limit in (row["min"], row["max"]):
         axis.axhline(limit, color="tab:red", linestyle="--", linewidth=0.8,
                      label=None if limit == row["max"] else f"limits {row['min']:g} and {row['max']:g} MHz")
-    axis.set_xticks(range(len(CORNERS)), [label(corners[name]) for name in CORNERS], fontsize=8)
-    axis.set_xlim(-0.6, len(CORNERS) - 0.4)
+    axis.set_xticks(range(len(MISMATCH_CORNERS)), [label(corners[name]) for name in MISMATCH_CORNERS],
+                    fontsize=8)
+    axis.set_xlim(-0.6, len(MISMATCH_CORNERS) - 0.4)
     axis.set_ylabel("Passband edge (MHz)")
     return finish(drawing, axis)
 
