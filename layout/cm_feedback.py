@@ -20,17 +20,19 @@ SIZES = {
     "XDR1": ("nmos",  4.2,  8.4, 1),
     "XDR2": ("nmos",  4.2,  8.4, 1),
     "XLS":  ("pmos", 32.0,  4.0, 8),
-    "XLR":  ("pmos", 32.0,  4.0, 8),
+    "XLR":  ("pmos", 64.0,  8.0, 8),
+    "XKLS": ("pmos", 64.0,  1.0, 8),
+    "XKLR": ("pmos", 64.0,  1.0, 8),
     "XCS":  ("pmos",  8.0,  4.0, 2),
-    "XCR":  ("pmos",  8.0,  4.0, 2),
+    "XCR":  ("pmos", 16.0,  8.0, 2),
     "XKB":  ("pmos",  1.0,  4.5, 1),
     "XKT":  ("nmos",  1.0,  8.0, 1),
     "XKS":  ("pmos", 16.0,  1.0, 2),
     "XKR":  ("pmos", 16.0,  1.0, 2),
     "XNC1": ("nmos", 16.0,  4.0, 1),
-    "XNM1": ("nmos", 32.0, 16.0, 8),
+    "XNM1": ("nmos", 48.0, 24.0, 8),
     "XNC2": ("nmos", 16.0,  4.0, 1),
-    "XNM2": ("nmos", 32.0, 16.0, 8),
+    "XNM2": ("nmos", 48.0, 24.0, 8),
     "XIP":  ("pmos",  5.0,  2.0, 1),
     "XIN":  ("pmos",  5.0,  2.0, 1),
     "XSP1": ("nmos",  1.4,  2.0, 1),
@@ -86,23 +88,24 @@ def short_finger(name):
 # ----------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------
-# Rows from top to bottom: P1A and P1B diode loads (a checkerboard of
-# single fingers), P2 gain-stage copies and injectors beside P3 cascodes,
-# N1A to N1D mirror quarters (a checkerboard), N2 differential-difference
-# quad, N3 bias, sinks and mirror cascodes. Dummies are DUMMY.<row>.<n>.
-LOAD_ROWS = {"P1A": "SRSRSRSR", "P1B": "RSRSRSRS"}
+# Rows from top to bottom: P1A sense load and P1B reference load in single
+# fingers, P2 gain-stage copies and injectors beside P3 cascodes, N1A to
+# N1D mirror quarters (a checkerboard), N2 differential-difference quad,
+# N3 bias, sinks and mirror cascodes. Dummies are DUMMY.<row>.<n>.
+LOAD_ROWS = {"P1A": "SSSSSSSS", "P1B": "RRRRRRRR"}
 
 
 def _load_rows():
     """Load fingers XLS.1 to XLS.8 and XLR.1 to XLR.8 in LOAD_ROWS order, a dummy at each end."""
     table, count = [], {"XLS": 0, "XLR": 0}
     for row, pattern in LOAD_ROWS.items():
-        table.append(("DUMMY.%s.0" % row, *finger("XLS"), row, 0, "R0"))
+        dummy = {"S": "XLS", "R": "XLR"}[pattern[0]]
+        table.append(("DUMMY.%s.0" % row, *finger(dummy), row, 0, "R0"))
         for column, side in enumerate(pattern, start=1):
             device = {"S": "XLS", "R": "XLR"}[side]
             count[device] += 1
             table.append(("%s.%d" % (device, count[device]), *finger(device), row, column, "R0"))
-        table.append(("DUMMY.%s.1" % row, *finger("XLS"), row, len(pattern) + 1, "R0"))
+        table.append(("DUMMY.%s.1" % row, *finger(dummy), row, len(pattern) + 1, "R0"))
     return table
 
 
@@ -116,11 +119,13 @@ PLACEMENT = _load_rows() + [
     ("XIN",        *whole("XIN"), "P2", 6, "R0"),
     ("DUMMY.P2.3", *whole("XIN"), "P2", 7, "R0"),
 
-    ("DUMMY.P3.0", *finger("XKS"), "P3", 0, "R0"),
-    ("XKS",        *whole("XKS"),  "P3", 1, "R0"),
-    ("XKR",        *whole("XKR"),  "P3", 2, "R0"),
-    ("DUMMY.P3.1", *finger("XKR"), "P3", 3, "R0"),
-    ("XKB",        *whole("XKB"),  "P3", 4, "R0"),
+    ("DUMMY.P3.0", *finger("XKS"),  "P3", 0, "R0"),
+    ("XKLS",       *whole("XKLS"),  "P3", 1, "R0"),
+    ("XKS",        *whole("XKS"),   "P3", 2, "R0"),
+    ("XKR",        *whole("XKR"),   "P3", 3, "R0"),
+    ("XKLR",       *whole("XKLR"),  "P3", 4, "R0"),
+    ("DUMMY.P3.1", *finger("XKR"),  "P3", 5, "R0"),
+    ("XKB",        *whole("XKB"),   "P3", 6, "R0"),
 
     ("DUMMY.N1A.0", *short_finger("XNM1"), "N1A", 0, "R0"),
     ("XNM1.1",      *quarter("XNM1"),      "N1A", 1, "R0"),
@@ -185,8 +190,8 @@ ROWS = {
 # Channels and their Metal2 tracks, bottom to top. NODEP and NODEN never
 # run side by side, which keeps the coupling across the node pair low.
 CHANNELS = {
-    "C1": ["REFERENCE", "SENSE"],
-    "C2": ["REFERENCE", "SENSE"],
+    "C1": ["REFERENCE", "REFERENCE_LOAD", "SENSE_LOAD", "SENSE"],
+    "C2": ["REFERENCE", "SENSE", "REFERENCE_LOAD", "SENSE_LOAD"],
     "C3": ["CASCODE", "REFERENCE_TOP", "NODEN", "GAIN", "NODEP", "SENSE_TOP", "CASCODE_BIAS"],
     "C4": ["MIRROR_LOW", "MIRROR"],
     "C5": [],                 # spacing only
@@ -203,16 +208,19 @@ BAND_GAP = 3.0            # holds an NWell tie
 
 # Extra space after a device for a tie inside its row, which keeps every
 # active point of a long row within 20 um of a tie.
-ROW_BREAKS = {"DUMMY.P2.1": BAND_GAP}
+ROW_BREAKS = {"XCR": BAND_GAP, "XKR": BAND_GAP}
 
 # ----------------------------------------------------------------------
 # Wiring
 # ----------------------------------------------------------------------
 # Stubs: net, channel, device, terminal, x offset from the gate centre.
 # Each stub is a Metal3 drop from the terminal's bar to the net's track.
-LOAD_STUBS = [("SENSE" if name.startswith("XLS") else "REFERENCE", "C1", name, "G",
-               -0.8 if row == "P1A" else 0.8)
-              for name, _, _, row, _, _ in PLACEMENT if name[:4] in ("XLS.", "XLR.")]
+# The sense load row drops only to the upper pair of C1 tracks and the
+# reference load row only to the lower pair, so no two drops cross.
+LOAD_STUBS = [(net + suffix, "C1", name, terminal, offset)
+              for name, _, _, row, _, _ in PLACEMENT if name[:4] in ("XLS.", "XLR.")
+              for net in ["SENSE" if name.startswith("XLS") else "REFERENCE"]
+              for suffix, terminal, offset in (("", "G", -0.8), ("_LOAD", "D", 0.8))]
 
 QUAD_STUBS = [(net, "C7", "%s.%s" % (device, part), terminal, offset)
               for device, gate_net, drain_net in (("XDS1", "NODEP", "SENSE"), ("XDS2", "NODEN", "SENSE"),
@@ -236,6 +244,11 @@ STUBS = LOAD_STUBS + QUAD_STUBS + [
     ("GAIN",          "C3", "XKS",    "D", 0.8),
     ("CASCODE",       "C3", "XKR",    "D", 0.8),
     ("CASCODE_BIAS",  "C3", "XKB",    "G", 0.0),
+    ("CASCODE_BIAS",  "C3", "XKLR",   "G", 0.0),
+    ("SENSE",         "C2", "XKLS",   "D", 0.8),
+    ("REFERENCE",     "C2", "XKLR",   "D", 0.8),
+    ("SENSE_LOAD",    "C2", "XKLS",   "S", -0.8),
+    ("REFERENCE_LOAD", "C2", "XKLR",  "S", -0.8),
 
     ("MIRROR",        "C4", "XNM1.1", "D", 1.0),
     ("MIRROR_LOW",    "C4", "XNM2.1", "D", 1.0),
@@ -264,11 +277,11 @@ STUBS = LOAD_STUBS + QUAD_STUBS + [
 UNJOINED = {"XKT"}
 
 # Drain tied to gate on Metal1.
-DIODES = [name for name, *_ in PLACEMENT if name[:4] in ("XLS.", "XLR.")] + [
+DIODES = [
     "XKB", "XNM1.1", "XNM1.2", "XNM1.3", "XNM1.4", "XNC1.A", "XNC1.B"]
 
 # Gate bars joined on Metal1, first to last.
-GATE_JOINS = [("XKS", "XKR"), ("XNM1.1", "XNM2.1"), ("XNM2.2", "XNM1.2"), ("XNM1.3", "XNM2.3"),
+GATE_JOINS = [("XKLS", "XKR"), ("XNM1.1", "XNM2.1"), ("XNM2.2", "XNM1.2"), ("XNM1.3", "XNM2.3"),
               ("XNM2.4", "XNM1.4"), ("XNC1.A", "XNC1.B"), ("XSP2", "XSN2")]
 
 # Source bars joined on Metal1 and run to the taps: row, supply, first, last,
@@ -296,7 +309,7 @@ SINK_LINKS = [("XSP2", 0.5, "XSP1", -0.5), ("XSN2", -0.5, "XSN1", 0.5)]
 # Metal3 spines right of the rows, left to right. Pin spines run on to the
 # edge that holds their pin, so they sit two pitches apart.
 SPINES = ["NODEP", "SENSE", "NODEN", "REFERENCE", "VREF", "GAIN", "NBIAS",
-          "CASCODE", "CASCODE_BIAS", "MIRROR", "MIRROR_LOW"]
+          "CASCODE", "CASCODE_BIAS", "MIRROR", "MIRROR_LOW", "SENSE_LOAD", "REFERENCE_LOAD"]
 PINS = {"NODEP": "top", "NODEN": "top", "VREF": "bottom", "NBIAS": "bottom"}
 
 # ----------------------------------------------------------------------
@@ -450,13 +463,16 @@ def draw_cm_feedback(layout):
         place_device(cell, "TAP.VDD." + name, "ntap1", {"w": "1u", "l": _um(heights[row] + 1.9)},
                      (snap(x), actives[row] - 0.9), "R0")
 
-    # The DDA row is longer than the mirror rows, so the mirror has a tie
-    # strip of its own at its right end.
+    # A mirror shorter than the widest row gets a tie strip of its own at
+    # its right end.
     low = actives["N1D"] - 0.9
     high = actives["N1A"] + heights["N1A"] + 0.9
-    side_taps[("VSS", "mirror")] = place_device(
-        cell, "TAP.VSS.mirror", "ptap1", {"w": "1u", "l": _um(high - low)},
-        (snap(row_right["N1A"] + TAP_GAP), low), "R0")
+    if row_right["N1A"] + TAP_GAP + 3.0 < tap_right:
+        side_taps[("VSS", "mirror")] = place_device(
+            cell, "TAP.VSS.mirror", "ptap1", {"w": "1u", "l": _um(high - low)},
+            (snap(row_right["N1A"] + TAP_GAP), low), "R0")
+    else:
+        side_taps[("VSS", "mirror")] = side_taps[("VSS", "right")]
     rect(cell, "NWell", pya.DBox(tap_left - 0.5, nwell_bottom, tap_right + 1.5, height - 0.22))
 
     # Dummies, diodes and gate joins

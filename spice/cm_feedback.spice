@@ -24,11 +24,21 @@ XDR2  REFERENCE      VREF           VSS            VSS  sg13_lv_nmos  w=4.2u   l
 
 * diode loads
 * The PMOS current density drops steeply above 16 um of finger width in
-* this kit (by half at 32 um), so wide devices use 4 um fingers.
-* eight 4u/4u fingers, IC 9
-XLS   SENSE          SENSE          VDD            VDD  sg13_lv_pmos  w=32u     l=4u    ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
-* eight 4u/4u fingers, IC 9
-XLR   REFERENCE      REFERENCE      VDD            VDD  sg13_lv_pmos  w=32u     l=4u    ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
+* this kit (by half at 32 um), so wide devices use 4 um and 8 um fingers.
+* Each load is cascoded into its diode, so it works at the Vds of its
+* copy. The copy ratio then holds on either side whatever the length, and
+* the reference side is made twice as long for matching, which costs no
+* loop phase because SENSE alone is in the loop.
+* eight 4u/4u fingers, IC 8
+XLS   SENSE_LOAD     SENSE          VDD            VDD  sg13_lv_pmos  w=32u     l=4u    ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
+* eight 8u/8u fingers, IC 8
+XLR   REFERENCE_LOAD REFERENCE      VDD            VDD  sg13_lv_pmos  w=64u     l=8u    ng=8  as=21.76p  ad=21.76p  ps=133.44u pd=133.44u
+
+* load cascodes
+* eight 8u/1u fingers, IC 1 as the copy cascodes
+XKLS  SENSE          CASCODE_BIAS   SENSE_LOAD     VDD  sg13_lv_pmos  w=64u     l=1u    ng=8  as=21.76p  ad=21.76p  ps=133.44u pd=133.44u
+* eight 8u/1u fingers
+XKLR  REFERENCE      CASCODE_BIAS   REFERENCE_LOAD VDD  sg13_lv_pmos  w=64u     l=1u    ng=8  as=21.76p  ad=21.76p  ps=133.44u pd=133.44u
 
 * ----------------------------------------------------------------------
 * Gain stage
@@ -38,7 +48,7 @@ XLR   REFERENCE      REFERENCE      VDD            VDD  sg13_lv_pmos  w=32u     
 * two fingers of the diode
 XCS   SENSE_TOP      SENSE          VDD            VDD  sg13_lv_pmos  w=8u      l=4u    ng=2  as=2.72p   ad=2.72p   ps=17.36u  pd=17.36u
 * two fingers of the diode
-XCR   REFERENCE_TOP  REFERENCE      VDD            VDD  sg13_lv_pmos  w=8u      l=4u    ng=2  as=2.72p   ad=2.72p   ps=17.36u  pd=17.36u
+XCR   REFERENCE_TOP  REFERENCE      VDD            VDD  sg13_lv_pmos  w=16u     l=8u    ng=2  as=5.44p   ad=5.44p   ps=33.36u  pd=33.36u
 
 * PMOS cascodes
 * Both copies are cascoded, so their drains sit at one voltage and their
@@ -63,12 +73,12 @@ XKR   CASCODE        CASCODE_BIAS   REFERENCE_TOP  VDD  sg13_lv_pmos  w=16u     
 * IC 1, low gate voltage for the stack
 XNC1  CASCODE        CASCODE        MIRROR         VSS  sg13_lv_nmos  w=16u     l=4u    ng=1  as=5.44p   ad=5.44p   ps=32.68u  pd=32.68u
 * The mirror ratio error is a node offset, largest at ss and -40 C.
-* eight 4u/16u fingers, IC 2, L for matching
-XNM1  MIRROR         MIRROR         VSS            VSS  sg13_lv_nmos  w=32u     l=16u   ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
+* eight 6u/24u fingers, IC 2, L for matching
+XNM1  MIRROR         MIRROR         VSS            VSS  sg13_lv_nmos  w=48u     l=24u   ng=8  as=16.32p  ad=16.32p  ps=101.44u pd=101.44u
 * IC 1, copy of the stacked diode
 XNC2  GAIN           CASCODE        MIRROR_LOW     VSS  sg13_lv_nmos  w=16u     l=4u    ng=1  as=5.44p   ad=5.44p   ps=32.68u  pd=32.68u
-* eight 4u/16u fingers, copy of the mirror diode
-XNM2  MIRROR_LOW     MIRROR         VSS            VSS  sg13_lv_nmos  w=32u     l=16u   ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
+* eight 6u/24u fingers, copy of the mirror diode
+XNM2  MIRROR_LOW     MIRROR         VSS            VSS  sg13_lv_nmos  w=48u     l=24u   ng=8  as=16.32p  ad=16.32p  ps=101.44u pd=101.44u
 
 * lag compensation
 * The zero at 520 kHz flattens the gain stage below the crossover, so the
