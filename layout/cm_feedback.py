@@ -23,15 +23,15 @@ SIZES = {
     "XLR":  ("pmos", 64.0,  8.0, 8),
     "XKLS": ("pmos", 64.0,  1.0, 8),
     "XKLR": ("pmos", 64.0,  1.0, 8),
-    "XCS":  ("pmos",  8.0,  4.0, 2),
-    "XCR":  ("pmos", 16.0,  8.0, 2),
+    "XCS":  ("pmos", 12.0,  4.0, 3),
+    "XCR":  ("pmos", 24.0,  8.0, 3),
     "XKB":  ("pmos",  1.0,  4.5, 1),
     "XKT":  ("nmos",  1.0,  8.0, 1),
-    "XKS":  ("pmos", 16.0,  1.0, 2),
-    "XKR":  ("pmos", 16.0,  1.0, 2),
-    "XNC1": ("nmos", 16.0,  4.0, 1),
+    "XKS":  ("pmos", 24.0,  1.0, 3),
+    "XKR":  ("pmos", 24.0,  1.0, 3),
+    "XNC1": ("nmos", 24.0,  4.0, 6),
     "XNM1": ("nmos", 48.0, 24.0, 8),
-    "XNC2": ("nmos", 16.0,  4.0, 1),
+    "XNC2": ("nmos", 24.0,  4.0, 6),
     "XNM2": ("nmos", 48.0, 24.0, 8),
     "XIP":  ("pmos",  5.0,  2.0, 1),
     "XIN":  ("pmos",  5.0,  2.0, 1),
@@ -41,8 +41,10 @@ SIZES = {
     "XSN2": ("nmos",  1.4,  2.0, 1),
 }
 
-ZERO_RESISTOR = {"w": 2.0, "l": 320.0}      # XRZ, length along the body
-ZERO_CAPACITOR = {"w": 70.0, "l": 70.0}     # XCC
+ZERO_RESISTOR = {"w": 2.0, "l": 213.3}      # XRZ, length along the body
+# XCC1 above XCC2, each under the kit's largest MIM area
+ZERO_CAPACITOR = {"w": 85.7, "l": 42.85}
+CAPACITOR_GAP = 1.5
 
 # Magic extracts a serpentine as its stripes plus 2 w + ps for each bend,
 # so the stripe length is solved from the schematic's total length. An odd
@@ -208,7 +210,7 @@ BAND_GAP = 3.0            # holds an NWell tie
 
 # Extra space after a device for a tie inside its row, which keeps every
 # active point of a long row within 20 um of a tie.
-ROW_BREAKS = {"XCR": BAND_GAP, "XKR": BAND_GAP}
+ROW_BREAKS = {"XCS": BAND_GAP, "XCR": BAND_GAP, "XKR": BAND_GAP}
 
 # ----------------------------------------------------------------------
 # Wiring
@@ -394,7 +396,9 @@ def draw_cm_feedback(layout):
                        "ps": _um(RESISTOR_SPACE)}
     resistor_box = layout.create_cell("rppd", "SG13_dev", resistor_params).dbbox()
     plate = ZERO_CAPACITOR["l"] + 1.2
-    height = snap(max(y + 0.6, RAIL + 1.0 + plate + 0.8, RAIL + 0.5 + resistor_box.height() + 3.8) + RAIL)
+    plate_width = ZERO_CAPACITOR["w"] + 1.2
+    plates = 2 * plate + CAPACITOR_GAP
+    height = snap(max(y + 0.6, RAIL + 1.0 + plates + 0.8, RAIL + 0.5 + resistor_box.height() + 3.8) + RAIL)
 
     # Transistor rows, left to right
     tap_left = snap(1.0 + resistor_box.width() + REGION_GAP)
@@ -420,7 +424,7 @@ def draw_cm_feedback(layout):
                 x += ROW_BREAKS[name]
         row_right[row] = x - gap
     tap_right = snap(max(row_right.values()) + TAP_GAP)
-    spine_left = max(tap_right + 2.5, tap_left + 0.5 + plate + 1.5)
+    spine_left = max(tap_right + 2.5, tap_left + 0.5 + plate_width + 1.5)
     spine_x = {net: snap(spine_left + index * SPINE_PITCH) for index, net in enumerate(SPINES)}
     width = snap(max(spine_x.values()) + 1.5 + PIN)
 
@@ -543,7 +547,7 @@ def draw_cm_feedback(layout):
     # Capacitor over the rows, its plate tabs and the resistor beside it
     cap_left = tap_left + 0.5
     cap_bottom = snap(height - RAIL - 0.8 - plate)
-    capacitor = place_device(cell, "XCC", "cmim", {
+    capacitor = place_device(cell, "XCC1", "cmim", {
         "w": _um(ZERO_CAPACITOR["w"]), "l": _um(ZERO_CAPACITOR["l"])}, (cap_left, cap_bottom), "R0")
     bottom_plate = capacitor.box_of("BOT")
     top_plate = capacitor.box_of("TOP")
@@ -565,6 +569,20 @@ def draw_cm_feedback(layout):
     via(cell, zero_end, "Metal1", "Metal3", bottom_pad=False)
     wire(cell, "Metal3", [(zero_end.x, zero_end.y), stack])
 
+    # Lower capacitor: bottom plates merged across the gap, top plate
+    # tabbed to a second stack on the ZERO line
+    lower = place_device(cell, "XCC2", "cmim", {
+        "w": _um(ZERO_CAPACITOR["w"]), "l": _um(ZERO_CAPACITOR["l"])},
+        (cap_left, snap(cap_bottom - CAPACITOR_GAP - plate)), "R0")
+    lower_bottom = lower.box_of("BOT")
+    lower_top = lower.box_of("TOP")
+    rect(cell, "Metal5", pya.DBox(bottom_plate.left, lower_bottom.top - 0.5, bottom_plate.right,
+                                  bottom_plate.bottom + 0.5))
+    lower_stack = (stack[0], snap(lower_top.center().y))
+    wire(cell, "TopMetal1", [lower_stack, (lower_top.left + 1.0, lower_stack[1])], 2.0)
+    via(cell, lower_stack, "Metal3", "TopMetal1")
+    wire(cell, "Metal3", [lower_stack, stack])
+
     # VDD: bottom plate tab up to the rail
     tab = snap(bottom_plate.center().x)
     rail = rails["VDD"]
@@ -577,5 +595,5 @@ def draw_cm_feedback(layout):
         wire(cell, "Metal2", [(min(xs) - 0.1, y), (max(xs) + 0.1, y)], TRACK_WIDTH)
 
     block.finish()
-    block.keepout.append(pya.DBox(stack[0] - 1.0, bottom_plate.bottom, bottom_plate.right, height))
+    block.keepout.append(pya.DBox(stack[0] - 1.0, lower_bottom.bottom, bottom_plate.right, height))
     return block

@@ -46,9 +46,9 @@ XKLR  REFERENCE      CASCODE_BIAS   REFERENCE_LOAD VDD  sg13_lv_pmos  w=64u     
 * The load to copy ratio error is the largest node offset in the loop, so
 * each copy is two fingers of its load, 1/4 of the DDA current.
 * two fingers of the diode
-XCS   SENSE_TOP      SENSE          VDD            VDD  sg13_lv_pmos  w=8u      l=4u    ng=2  as=2.72p   ad=2.72p   ps=17.36u  pd=17.36u
+XCS   SENSE_TOP      SENSE          VDD            VDD  sg13_lv_pmos  w=12u     l=4u     ng=3  as=4.08p  ad=4.08p  ps=26.04u  pd=26.04u
 * two fingers of the diode
-XCR   REFERENCE_TOP  REFERENCE      VDD            VDD  sg13_lv_pmos  w=16u     l=8u    ng=2  as=5.44p   ad=5.44p   ps=33.36u  pd=33.36u
+XCR   REFERENCE_TOP  REFERENCE      VDD            VDD  sg13_lv_pmos  w=24u     l=8u     ng=3  as=8.16p  ad=8.16p  ps=50.04u  pd=50.04u
 
 * PMOS cascodes
 * Both copies are cascoded, so their drains sit at one voltage and their
@@ -61,9 +61,9 @@ XKB   CASCODE_BIAS   CASCODE_BIAS   VDD            VDD  sg13_lv_pmos  w=1u      
 * a quarter of a DDA device
 XKT   CASCODE_BIAS   VREF           VSS            VSS  sg13_lv_nmos  w=1u      l=8u    ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 * two 8u/1u fingers, IC 1
-XKS   GAIN           CASCODE_BIAS   SENSE_TOP      VDD  sg13_lv_pmos  w=16u     l=1u    ng=2  as=5.44p   ad=5.44p   ps=33.36u  pd=33.36u
+XKS   GAIN           CASCODE_BIAS   SENSE_TOP      VDD  sg13_lv_pmos  w=24u     l=1u     ng=3  as=8.16p  ad=8.16p  ps=50.04u  pd=50.04u
 * two 8u/1u fingers, IC 1
-XKR   CASCODE        CASCODE_BIAS   REFERENCE_TOP  VDD  sg13_lv_pmos  w=16u     l=1u    ng=2  as=5.44p   ad=5.44p   ps=33.36u  pd=33.36u
+XKR   CASCODE        CASCODE_BIAS   REFERENCE_TOP  VDD  sg13_lv_pmos  w=24u     l=1u     ng=3  as=8.16p  ad=8.16p  ps=50.04u  pd=50.04u
 
 * cascoded NMOS mirror
 * The NMOS output conductance hardly falls with length in this kit, so
@@ -71,12 +71,12 @@ XKR   CASCODE        CASCODE_BIAS   REFERENCE_TOP  VDD  sg13_lv_pmos  w=16u     
 * long and wide for a low gate voltage, which leaves room above the stack
 * for XKR at ss, 85 C, and for less DIBL from the swing of GAIN.
 * IC 1, low gate voltage for the stack
-XNC1  CASCODE        CASCODE        MIRROR         VSS  sg13_lv_nmos  w=16u     l=4u    ng=1  as=5.44p   ad=5.44p   ps=32.68u  pd=32.68u
+XNC1  CASCODE        CASCODE        MIRROR         VSS  sg13_lv_nmos  w=24u     l=4u     ng=6  as=8.16p  ad=8.16p  ps=52.08u  pd=52.08u
 * The mirror ratio error is a node offset, largest at ss and -40 C.
 * eight 6u/24u fingers, IC 2, L for matching
 XNM1  MIRROR         MIRROR         VSS            VSS  sg13_lv_nmos  w=48u     l=24u   ng=8  as=16.32p  ad=16.32p  ps=101.44u pd=101.44u
 * IC 1, copy of the stacked diode
-XNC2  GAIN           CASCODE        MIRROR_LOW     VSS  sg13_lv_nmos  w=16u     l=4u    ng=1  as=5.44p   ad=5.44p   ps=32.68u  pd=32.68u
+XNC2  GAIN           CASCODE        MIRROR_LOW     VSS  sg13_lv_nmos  w=24u     l=4u     ng=6  as=8.16p  ad=8.16p  ps=52.08u  pd=52.08u
 * eight 6u/24u fingers, copy of the mirror diode
 XNM2  MIRROR_LOW     MIRROR         VSS            VSS  sg13_lv_nmos  w=48u     l=24u   ng=8  as=16.32p  ad=16.32p  ps=101.44u pd=101.44u
 
@@ -87,9 +87,10 @@ XNM2  MIRROR_LOW     MIRROR         VSS            VSS  sg13_lv_nmos  w=48u     
 * resistor keeps its crossover below the poles of GAIN and SENSE, and the
 * capacitor keeps the zero under the crossover of nodes 1 and 3.
 * 42 kOhm
-XRZ   GAIN           ZERO           VSS            rppd  w=2u  l=320u
+XRZ   GAIN           ZERO           VSS            rppd  w=2u  l=213.3u
 * 7.35 pF
-XCC   ZERO           VDD            cap_cmim       w=70u  l=70u
+XCC1  ZERO           VDD            cap_cmim       w=85.7u  l=42.85u
+XCC2  ZERO           VDD            cap_cmim       w=85.7u  l=42.85u
 
 * ----------------------------------------------------------------------
 * Injectors and sinks
