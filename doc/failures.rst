@@ -697,6 +697,51 @@ the DDA's W/L. Halving the loads' W/L, copies of the whole load current or
 each costs the copies' 53 mV of headroom (3.13) or the loop margin of 5.3
 and 3.15; none was tried in this work. The rows stay unmet with 5.38 mV.
 
+5.9 Longer reference side
+-------------------------
+
+Only the sense side of each loop (SENSE, the sense copy and its cascode) is
+in the loop, so the reference loads and copies were drawn 8 um long and the
+NMOS mirror 48 um by 24 um, which costs no loop phase. On 120 seeded dies at
+the fast corner (schematic, operating point at code 2) the node offset sigma
+fell from 1.23 mV to 1.04 mV, but the mean rose from 0.60 mV to 0.92 mV, and
+the offset of the nominal circuit rose by 0.35 mV to 0.6 mV at every corner
+(0.84 mV at tt, 0.94 mV at ff, -40 C). Each copy works at about half the
+drain voltage of its diode load, and the current error that this leaves
+differs between 4 um and 8 um devices, so it no longer cancels between the
+two sides. It was not kept on its own (5.10).
+
+5.10 Cascoded loads
+-------------------
+
+Each diode load now has a cascode on the copies' gate line (XKLS and XKLR),
+so every load works at the drain voltage of its copy, whatever its length.
+With the longer reference side of 5.9 the nominal offset is 0.16 mV, 0.47
+mV, 0.00 mV and 0.22 mV at tt, fast, slow_hot and fast_cold (schematic),
+against 0.22 mV, 0.58 mV, 0.04 mV and 0.29 mV for the old loops. The offset
+sigma of 120 dies at the fast corner is 1.05 mV on the schematic and 1.07 mV
+on the extracted core, where the old loops give 1.29 mV in the same dies.
+The loop margin at fast_cold is 56.2 degrees (extracted). The copies then
+keep 48 mV to 91 mV above the model's Vdsat over tt, slow and ss, 85 C
+(operating-point record), and the sense copy was still the largest share.
+
+5.11 Copies of three load fingers
+---------------------------------
+
+The copies now carry three fingers of their load (3/8 of the DDA current)
+with their cascodes and the NMOS mirror cascodes widened to the same current
+density. The compensation resistor is 28 kOhm and the capacitor 11.0 pF,
+1/1.5 and 1.5 times their old values, which keeps the loop gain above the
+zero and the zero at 520 kHz. One MIM device may not exceed 5625 um2
+(MIM.g), so the capacitor is two devices of 85.7 um by 42.85 um. The offset
+sigma of 120 dies at the fast corner is 0.97 mV on the schematic (mean 0.29
+mV) and 0.91 mV on the extracted core (mean 0.36 mV), against 1.23 mV and
+1.29 mV for the loops of 3.15. In the 30 dies of the mismatch bench
+(extracted core) the largest node offset is 2.18 mV, 1.91 mV and 2.48 mV at
+tt, slow and fast, with or without 1 uA of source current, against 4.78 mV,
+4.28 mV and 5.38 mV before. The smaller lag resistor also raised the loop
+margin at fast_cold from 56.1 to 58.3 degrees (cmfb bench, extracted core).
+
 6 Crossings
 ===========
 

@@ -44,11 +44,13 @@ XKLR  REFERENCE      CASCODE_BIAS   REFERENCE_LOAD VDD  sg13_lv_pmos  w=64u     
 * Gain stage
 * ----------------------------------------------------------------------
 * The load to copy ratio error is the largest node offset in the loop, so
-* each copy is two fingers of its load, 1/4 of the DDA current.
-* two fingers of the diode
-XCS   SENSE_TOP      SENSE          VDD            VDD  sg13_lv_pmos  w=12u     l=4u     ng=3  as=4.08p  ad=4.08p  ps=26.04u  pd=26.04u
-* two fingers of the diode
-XCR   REFERENCE_TOP  REFERENCE      VDD            VDD  sg13_lv_pmos  w=24u     l=8u     ng=3  as=8.16p  ad=8.16p  ps=50.04u  pd=50.04u
+* each copy is three fingers of its load, 3/8 of the DDA current. The loop
+* gain grows with the copy current, and the lag network below is scaled
+* to keep it.
+* three fingers of the diode
+XCS   SENSE_TOP      SENSE          VDD            VDD  sg13_lv_pmos  w=12u     l=4u    ng=3  as=4.08p   ad=4.08p   ps=26.04u  pd=26.04u
+* three fingers of the diode
+XCR   REFERENCE_TOP  REFERENCE      VDD            VDD  sg13_lv_pmos  w=24u     l=8u    ng=3  as=8.16p   ad=8.16p   ps=50.04u  pd=50.04u
 
 * PMOS cascodes
 * Both copies are cascoded, so their drains sit at one voltage and their
@@ -60,23 +62,23 @@ XCR   REFERENCE_TOP  REFERENCE      VDD            VDD  sg13_lv_pmos  w=24u     
 XKB   CASCODE_BIAS   CASCODE_BIAS   VDD            VDD  sg13_lv_pmos  w=1u      l=4.5u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 * a quarter of a DDA device
 XKT   CASCODE_BIAS   VREF           VSS            VSS  sg13_lv_nmos  w=1u      l=8u    ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-* two 8u/1u fingers, IC 1
-XKS   GAIN           CASCODE_BIAS   SENSE_TOP      VDD  sg13_lv_pmos  w=24u     l=1u     ng=3  as=8.16p  ad=8.16p  ps=50.04u  pd=50.04u
-* two 8u/1u fingers, IC 1
-XKR   CASCODE        CASCODE_BIAS   REFERENCE_TOP  VDD  sg13_lv_pmos  w=24u     l=1u     ng=3  as=8.16p  ad=8.16p  ps=50.04u  pd=50.04u
+* three 8u/1u fingers, IC 1
+XKS   GAIN           CASCODE_BIAS   SENSE_TOP      VDD  sg13_lv_pmos  w=24u     l=1u    ng=3  as=8.16p   ad=8.16p   ps=50.04u  pd=50.04u
+* three 8u/1u fingers, IC 1
+XKR   CASCODE        CASCODE_BIAS   REFERENCE_TOP  VDD  sg13_lv_pmos  w=24u     l=1u    ng=3  as=8.16p   ad=8.16p   ps=50.04u  pd=50.04u
 
 * cascoded NMOS mirror
 * The NMOS output conductance hardly falls with length in this kit, so
 * the mirror output is cascoded from a stacked diode. The cascodes are
 * long and wide for a low gate voltage, which leaves room above the stack
 * for XKR at ss, 85 C, and for less DIBL from the swing of GAIN.
-* IC 1, low gate voltage for the stack
-XNC1  CASCODE        CASCODE        MIRROR         VSS  sg13_lv_nmos  w=24u     l=4u     ng=6  as=8.16p  ad=8.16p  ps=52.08u  pd=52.08u
+* six 4u/4u fingers, IC 1, low gate voltage for the stack
+XNC1  CASCODE        CASCODE        MIRROR         VSS  sg13_lv_nmos  w=24u     l=4u    ng=6  as=8.16p   ad=8.16p   ps=52.08u  pd=52.08u
 * The mirror ratio error is a node offset, largest at ss and -40 C.
 * eight 6u/24u fingers, IC 2, L for matching
 XNM1  MIRROR         MIRROR         VSS            VSS  sg13_lv_nmos  w=48u     l=24u   ng=8  as=16.32p  ad=16.32p  ps=101.44u pd=101.44u
-* IC 1, copy of the stacked diode
-XNC2  GAIN           CASCODE        MIRROR_LOW     VSS  sg13_lv_nmos  w=24u     l=4u     ng=6  as=8.16p  ad=8.16p  ps=52.08u  pd=52.08u
+* six 4u/4u fingers, copy of the stacked diode
+XNC2  GAIN           CASCODE        MIRROR_LOW     VSS  sg13_lv_nmos  w=24u     l=4u    ng=6  as=8.16p   ad=8.16p   ps=52.08u  pd=52.08u
 * eight 6u/24u fingers, copy of the mirror diode
 XNM2  MIRROR_LOW     MIRROR         VSS            VSS  sg13_lv_nmos  w=48u     l=24u   ng=8  as=16.32p  ad=16.32p  ps=101.44u pd=101.44u
 
@@ -86,9 +88,9 @@ XNM2  MIRROR_LOW     MIRROR         VSS            VSS  sg13_lv_nmos  w=48u     
 * least capacitance and the most loop gain and sets both parts: the
 * resistor keeps its crossover below the poles of GAIN and SENSE, and the
 * capacitor keeps the zero under the crossover of nodes 1 and 3.
-* 42 kOhm
-XRZ   GAIN           ZERO           VSS            rppd  w=2u  l=213.3u
-* 7.35 pF
+* 28 kOhm
+XRZ   GAIN           ZERO           VSS            rppd      w=2u     l=213.3u
+* 11.0 pF in two halves, since one MIM device may not exceed 5625 um2
 XCC1  ZERO           VDD            cap_cmim       w=85.7u  l=42.85u
 XCC2  ZERO           VDD            cap_cmim       w=85.7u  l=42.85u
 
