@@ -75,12 +75,12 @@ XKR   CASCODE        CASCODE_BIAS   REFERENCE_TOP  VDD  sg13_lv_pmos  w=24u     
 * six 4u/4u fingers, IC 1, low gate voltage for the stack
 XNC1  CASCODE        CASCODE        MIRROR         VSS  sg13_lv_nmos  w=24u     l=4u    ng=6  as=8.16p   ad=8.16p   ps=52.08u  pd=52.08u
 * The mirror ratio error is a node offset, largest at ss and -40 C.
-* eight 6u/16u fingers, IC 2 at the copy current, L for matching
-XNM1  MIRROR         MIRROR         VSS            VSS  sg13_lv_nmos  w=48u     l=16u   ng=8  as=16.32p  ad=16.32p  ps=101.44u pd=101.44u
+* eight 6u/24u fingers, IC 2, L for matching
+XNM1  MIRROR         MIRROR         VSS            VSS  sg13_lv_nmos  w=48u     l=24u   ng=8  as=16.32p  ad=16.32p  ps=101.44u pd=101.44u
 * six 4u/4u fingers, copy of the stacked diode
 XNC2  GAIN           CASCODE        MIRROR_LOW     VSS  sg13_lv_nmos  w=24u     l=4u    ng=6  as=8.16p   ad=8.16p   ps=52.08u  pd=52.08u
-* eight 6u/16u fingers, copy of the mirror diode
-XNM2  MIRROR_LOW     MIRROR         VSS            VSS  sg13_lv_nmos  w=48u     l=16u   ng=8  as=16.32p  ad=16.32p  ps=101.44u pd=101.44u
+* eight 6u/24u fingers, copy of the mirror diode
+XNM2  MIRROR_LOW     MIRROR         VSS            VSS  sg13_lv_nmos  w=48u     l=24u   ng=8  as=16.32p  ad=16.32p  ps=101.44u pd=101.44u
 
 * lag compensation
 * The zero at 520 kHz flattens the gain stage below the crossover, so the
