@@ -733,14 +733,37 @@ with their cascodes and the NMOS mirror cascodes widened to the same current
 density. The compensation resistor is 28 kOhm and the capacitor 11.0 pF,
 1/1.5 and 1.5 times their old values, which keeps the loop gain above the
 zero and the zero at 520 kHz. One MIM device may not exceed 5625 um2
-(MIM.g), so the capacitor is two devices of 85.7 um by 42.85 um. The offset
-sigma of 120 dies at the fast corner is 0.97 mV on the schematic (mean 0.29
-mV) and 0.91 mV on the extracted core (mean 0.36 mV), against 1.23 mV and
-1.29 mV for the loops of 3.15. In the 30 dies of the mismatch bench
-(extracted core) the largest node offset is 2.18 mV, 1.91 mV and 2.48 mV at
-tt, slow and fast, with or without 1 uA of source current, against 4.78 mV,
-4.28 mV and 5.38 mV before. The smaller lag resistor also raised the loop
-margin at fast_cold from 56.1 to 58.3 degrees (cmfb bench, extracted core).
+(MIM.g), so the capacitor is two devices of 85.7 um by 42.85 um. With the
+48 um by 24 um mirror of 5.9 the offset sigma of 120 dies at the fast corner
+is 0.97 mV on the schematic (mean 0.29 mV) and 0.91 mV on the extracted core
+(mean 0.36 mV), against 1.23 mV and 1.29 mV for the loops of 3.15. In the 30
+dies of the mismatch bench (extracted core) the largest node offset is
+2.18 mV, 1.91 mV and 2.48 mV at tt, slow and fast, with or without 1 uA of
+source current, against 4.78 mV, 4.28 mV and 5.38 mV before. The smaller lag
+resistor also raised the loop margin at fast_cold from 56.1 to 58.3 degrees
+(cmfb bench, extracted core).
+
+5.12 Reference cascode at ss, 85 C
+----------------------------------
+
+The mirror of 5.9 at the copy current of 5.11 runs at IC 3.5 at ss, 85 C,
+and its stacked diode rose until XKR kept only 42 mV above its saturation
+voltage at code 8 (operating-point record, 97 mV before) and worked 37 mV
+inside triode at code 14, the code that such a die is trimmed to (21 mV
+above saturation for the loops of 3.15, nominal schematic operating point).
+XCR then takes a lower drain voltage than XCS, and the nominal offset at
+slow_hot rose from 0.14 mV to 0.29 mV (ac bench), far inside the 2 mV row.
+A mirror of 48 um by 16 um (IC 2 at the new current) gave XKR 70 mV at
+code 8 and left it 6 mV inside triode at code 14, but the offset sigma rose
+to 1.11 mV at the fast corner (extracted core, 120 dies, mean 0.54 mV) and
+the largest offset of the mismatch bench to 3.05 mV, 3.31 mV and 2.92 mV at
+tt, slow and fast, so it was not kept. A mirror of 64 um by 24 um gives XKR
+76 mV at code 8 and about 1 mV inside triode at code 14, with a sigma of
+0.97 mV (schematic, 120 dies at the fast corner, mean 0.42 mV), for 8 um
+fingers and about 8 um more cell height. It has not been drawn, and XKR at
+ss, 85 C stays open. The figures at code 14 and those of the two mirrors
+at code 8 come from schematic operating points that ngspice reached
+through its transient fallback, so they are estimates.
 
 6 Crossings
 ===========
