@@ -24,21 +24,33 @@ XDR2  REFERENCE      VREF           VSS            VSS  sg13_lv_nmos  w=4.2u   l
 
 * diode loads
 * The PMOS current density drops steeply above 16 um of finger width in
-* this kit (by half at 32 um), so wide devices use 4 um fingers.
-* eight 4u/4u fingers, IC 9
-XLS   SENSE          SENSE          VDD            VDD  sg13_lv_pmos  w=32u     l=4u    ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
-* eight 4u/4u fingers, IC 9
-XLR   REFERENCE      REFERENCE      VDD            VDD  sg13_lv_pmos  w=32u     l=4u    ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
+* this kit (by half at 32 um), so wide devices use 4 um and 8 um fingers.
+* Each load is cascoded into its diode, so it works at the Vds of its
+* copy. The copy ratio then holds on either side whatever the length, and
+* the reference side is made twice as long for matching, which costs no
+* loop phase because SENSE alone is in the loop.
+* eight 4u/4u fingers, IC 8
+XLS   SENSE_LOAD     SENSE          VDD            VDD  sg13_lv_pmos  w=32u     l=4u    ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
+* eight 8u/8u fingers, IC 8
+XLR   REFERENCE_LOAD REFERENCE      VDD            VDD  sg13_lv_pmos  w=64u     l=8u    ng=8  as=21.76p  ad=21.76p  ps=133.44u pd=133.44u
+
+* load cascodes
+* eight 8u/1u fingers, IC 1 as the copy cascodes
+XKLS  SENSE          CASCODE_BIAS   SENSE_LOAD     VDD  sg13_lv_pmos  w=64u     l=1u    ng=8  as=21.76p  ad=21.76p  ps=133.44u pd=133.44u
+* eight 8u/1u fingers
+XKLR  REFERENCE      CASCODE_BIAS   REFERENCE_LOAD VDD  sg13_lv_pmos  w=64u     l=1u    ng=8  as=21.76p  ad=21.76p  ps=133.44u pd=133.44u
 
 * ----------------------------------------------------------------------
 * Gain stage
 * ----------------------------------------------------------------------
 * The load to copy ratio error is the largest node offset in the loop, so
-* each copy is two fingers of its load, 1/4 of the DDA current.
-* two fingers of the diode
-XCS   SENSE_TOP      SENSE          VDD            VDD  sg13_lv_pmos  w=8u      l=4u    ng=2  as=2.72p   ad=2.72p   ps=17.36u  pd=17.36u
-* two fingers of the diode
-XCR   REFERENCE_TOP  REFERENCE      VDD            VDD  sg13_lv_pmos  w=8u      l=4u    ng=2  as=2.72p   ad=2.72p   ps=17.36u  pd=17.36u
+* each copy is three fingers of its load, 3/8 of the DDA current. The loop
+* gain grows with the copy current, and the lag network below is scaled
+* to keep it.
+* three fingers of the diode
+XCS   SENSE_TOP      SENSE          VDD            VDD  sg13_lv_pmos  w=12u     l=4u    ng=3  as=4.08p   ad=4.08p   ps=26.04u  pd=26.04u
+* three fingers of the diode
+XCR   REFERENCE_TOP  REFERENCE      VDD            VDD  sg13_lv_pmos  w=24u     l=8u    ng=3  as=8.16p   ad=8.16p   ps=50.04u  pd=50.04u
 
 * PMOS cascodes
 * Both copies are cascoded, so their drains sit at one voltage and their
@@ -50,25 +62,25 @@ XCR   REFERENCE_TOP  REFERENCE      VDD            VDD  sg13_lv_pmos  w=8u      
 XKB   CASCODE_BIAS   CASCODE_BIAS   VDD            VDD  sg13_lv_pmos  w=1u      l=4.5u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 * a quarter of a DDA device
 XKT   CASCODE_BIAS   VREF           VSS            VSS  sg13_lv_nmos  w=1u      l=8u    ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
-* two 8u/1u fingers, IC 1
-XKS   GAIN           CASCODE_BIAS   SENSE_TOP      VDD  sg13_lv_pmos  w=16u     l=1u    ng=2  as=5.44p   ad=5.44p   ps=33.36u  pd=33.36u
-* two 8u/1u fingers, IC 1
-XKR   CASCODE        CASCODE_BIAS   REFERENCE_TOP  VDD  sg13_lv_pmos  w=16u     l=1u    ng=2  as=5.44p   ad=5.44p   ps=33.36u  pd=33.36u
+* three 8u/1u fingers, IC 1
+XKS   GAIN           CASCODE_BIAS   SENSE_TOP      VDD  sg13_lv_pmos  w=24u     l=1u    ng=3  as=8.16p   ad=8.16p   ps=50.04u  pd=50.04u
+* three 8u/1u fingers, IC 1
+XKR   CASCODE        CASCODE_BIAS   REFERENCE_TOP  VDD  sg13_lv_pmos  w=24u     l=1u    ng=3  as=8.16p   ad=8.16p   ps=50.04u  pd=50.04u
 
 * cascoded NMOS mirror
 * The NMOS output conductance hardly falls with length in this kit, so
 * the mirror output is cascoded from a stacked diode. The cascodes are
 * long and wide for a low gate voltage, which leaves room above the stack
 * for XKR at ss, 85 C, and for less DIBL from the swing of GAIN.
-* IC 1, low gate voltage for the stack
-XNC1  CASCODE        CASCODE        MIRROR         VSS  sg13_lv_nmos  w=16u     l=4u    ng=1  as=5.44p   ad=5.44p   ps=32.68u  pd=32.68u
+* six 4u/4u fingers, IC 1, low gate voltage for the stack
+XNC1  CASCODE        CASCODE        MIRROR         VSS  sg13_lv_nmos  w=24u     l=4u    ng=6  as=8.16p   ad=8.16p   ps=52.08u  pd=52.08u
 * The mirror ratio error is a node offset, largest at ss and -40 C.
-* eight 4u/16u fingers, IC 2, L for matching
-XNM1  MIRROR         MIRROR         VSS            VSS  sg13_lv_nmos  w=32u     l=16u   ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
-* IC 1, copy of the stacked diode
-XNC2  GAIN           CASCODE        MIRROR_LOW     VSS  sg13_lv_nmos  w=16u     l=4u    ng=1  as=5.44p   ad=5.44p   ps=32.68u  pd=32.68u
-* eight 4u/16u fingers, copy of the mirror diode
-XNM2  MIRROR_LOW     MIRROR         VSS            VSS  sg13_lv_nmos  w=32u     l=16u   ng=8  as=10.88p  ad=10.88p  ps=69.44u  pd=69.44u
+* eight 6u/24u fingers, IC 2, L for matching
+XNM1  MIRROR         MIRROR         VSS            VSS  sg13_lv_nmos  w=48u     l=24u   ng=8  as=16.32p  ad=16.32p  ps=101.44u pd=101.44u
+* six 4u/4u fingers, copy of the stacked diode
+XNC2  GAIN           CASCODE        MIRROR_LOW     VSS  sg13_lv_nmos  w=24u     l=4u    ng=6  as=8.16p   ad=8.16p   ps=52.08u  pd=52.08u
+* eight 6u/24u fingers, copy of the mirror diode
+XNM2  MIRROR_LOW     MIRROR         VSS            VSS  sg13_lv_nmos  w=48u     l=24u   ng=8  as=16.32p  ad=16.32p  ps=101.44u pd=101.44u
 
 * lag compensation
 * The zero at 520 kHz flattens the gain stage below the crossover, so the
@@ -76,10 +88,11 @@ XNM2  MIRROR_LOW     MIRROR         VSS            VSS  sg13_lv_nmos  w=32u     
 * least capacitance and the most loop gain and sets both parts: the
 * resistor keeps its crossover below the poles of GAIN and SENSE, and the
 * capacitor keeps the zero under the crossover of nodes 1 and 3.
-* 42 kOhm
-XRZ   GAIN           ZERO           VSS            rppd  w=2u  l=320u
-* 7.35 pF
-XCC   ZERO           VDD            cap_cmim       w=70u  l=70u
+* 28 kOhm
+XRZ   GAIN           ZERO           VSS            rppd      w=2u     l=213.3u
+* 11.0 pF in two halves, since one MIM device may not exceed 5625 um2
+XCC1  ZERO           VDD            cap_cmim       w=85.7u  l=42.85u
+XCC2  ZERO           VDD            cap_cmim       w=85.7u  l=42.85u
 
 * ----------------------------------------------------------------------
 * Injectors and sinks
