@@ -310,18 +310,36 @@ add in power.
 =============  ============  ============  ============
 Block          Typical (nA)  Slow (nA)     Fast (nA)
 =============  ============  ============  ============
-integrator_c1  10.8          9.4           12.5
-integrator_l2  11.2          9.7           13.1
-integrator_c3  13.8          11.9          16.4
-All            20.8          18.0          24.5
+integrator_c1  9.5           8.3           10.9
+integrator_l2  10.1          9.0           11.7
+integrator_c3  11.8          10.3          13.9
+All            18.2          16.0          21.2
 =============  ============  ============  ============
 
-The transistors give 20.8 nA, 18.9 nA and 22.3 nA at the three corners
-after trim (noise bench, extracted core). The model's figures are at the
-reset code, so its fast corner, whose edge sits at 4.9 MHz there, reads
-higher. The bias generator and the
+The transistors give NOISE_TRANSISTORS after trim (noise bench, extracted
+core). The model's figures are at the reset code, so its fast corner, whose
+edge sits at 5.0 MHz there, reads higher. The bias generator and the
 tuning loop reach the nodes mostly as common mode, and their share is
 inside each integrator's figure.
+
+After trim the largest capacitors carry the largest G, so slow_hot (ss,
+85 C, 1.08 V, wcs passives) is the noisiest corner. The table below splits
+its noise by kind of device (noise bench deck with every source written,
+schematic core at its trimmed code). The groups add in power.
+
+===================================  ==========
+Contribution at slow_hot             nA rms
+===================================  ==========
+Pair copies, flicker                 9.5
+Pair copies, white                   9.2
+Pair copies, gate noise              4.3
+Average sources, white               11.7
+Average sources, flicker             4.9
+Average sources, gate noise          5.3
+Common-mode injectors and sinks      6.9
+Loss cancellation                    1.9
+Total                                20.9
+===================================  ==========
 
 10 Trim procedure
 =================
