@@ -216,23 +216,27 @@ Branch, device                       W/L (um)    Margin (mV)          IC
                                                  tt / ss -40 / ss 85  tt / ss -40 / ss 85
 ===================================  ==========  ===================  ===================
 Unit output: PMOS average source     5.5/3       492 / 423 / 260      16.2 / 13.5 / 15.4
-Unit output: pair copy half          0.5625/1.5  243 / 325 / 261      10.0 / 7.1 / 11.9
+Unit output: pair copy half          0.5625/1.5  243 / 325 / 261      9.9 / 7.1 / 11.8
 Averaging pair: level-shifted diode  7.5/3       469 / 423 / 284      16.0 / 13.4 / 15.3
 Averaging pair: pair half            0.75/1.5    267 / 324 / 237      10.0 / 7.4 / 11.9
 Level shift: return source           4/2         494 / 441 / 322      12.3 / 10.1 / 10.7
-Level shift: sink                    1/2         348 / 304 / 120      12.6 / 8.4 / 12.9
+Level shift: sink                    1/2         348 / 304 / 121      12.6 / 8.4 / 12.9
 Shift servo: pair, VREF side         40/1        228 / 211 / -12      0.1 / 0.1 / 0.2
 Shift servo: tail                    2/2         7 / 3 / -4           11.9 / 8.3 / 13.0
-DDA: diode load                      32/4        337 / 420 / 348      7.9 / 9.4 / 7.5
-DDA: sense device                    4.2/8.4     423 / 305 / 194      15.8 / 15.8 / 18.5
-Gain stage: PMOS copy                8/4         77 / 53 / 92         7.7 / 9.2 / 7.4
-Gain stage: PMOS cascode             16/1        138 / 255 / 122      1.0 / 1.1 / 0.9
+DDA: sense device                    4.2/8.4     421 / 303 / 193      15.8 / 15.8 / 18.5
+DDA: sense load                      32/4        75 / 51 / 91         7.8 / 9.4 / 7.5
+DDA: sense load cascode              64/1        139 / 272 / 112      1.0 / 1.2 / 0.9
+DDA: reference load                  64/8        74 / 49 / 89         7.8 / 9.4 / 7.5
+Gain stage: PMOS copy                12/4        75 / 50 / 91         7.8 / 9.4 / 7.5
+Gain stage: reference copy           24/8        74 / 48 / 88         7.8 / 9.4 / 7.5
+Gain stage: PMOS cascode             24/1        138 / 255 / 122      1.0 / 1.2 / 0.9
+Gain stage: reference cascode        24/1        255 / 103 / 42       1.0 / 1.2 / 0.9
 Gain stage: cascode gate sink        1/8         255 / 186 / -2       13.6 / 12.3 / 15.8
-Gain stage: NMOS output cascode      16/4        281 / 107 / 74       1.0 / 1.0 / 1.1
-Gain stage: NMOS mirror output       32/16       123 / 200 / 97       1.9 / 1.9 / 2.3
+Gain stage: NMOS output cascode      24/4        268 / 102 / 59       1.0 / 1.0 / 1.2
+Gain stage: NMOS mirror output       48/24       123 / 194 / 96       3.0 / 3.0 / 3.5
 Injector over a node                 5/2         549 / 455 / 322      7.7 / 7.6 / 8.0
-Node sink, upper unit                1.4/2       206 / 297 / 224      6.1 / 4.3 / 6.7
-Loss cancellation: PMOS source       0.325/3     489 / 425 / 262      20.8 / 16.5 / 18.5
+Node sink, upper unit                1.4/2       206 / 297 / 223      6.1 / 4.3 / 6.7
+Loss cancellation: PMOS source       0.325/3     489 / 425 / 262      20.8 / 16.4 / 18.5
 Loss cancellation: top segment       0.44/1.5    193 / 287 / 203      1.9 / 1.3 / 2.3
 Output copy into the ADC: source     7.61/3      350 / 300 / 186      15.9 / 13.3 / 15.2
 Output copy into the ADC: pair half  0.7395/1.5  386 / 447 / 336      10.3 / 7.7 / 12.2
@@ -258,15 +262,17 @@ large area for matching, at half the W/L of a pair copy. The
 weak-inversion servos and the amplifier's input pair are chosen for low
 Vgs, and the cascodes for low Vdsat.
 
-The gain-stage copies of every common-mode loop keep 53 mV to 92 mV above
-the model's vdss in this table. Some tails and one servo device keep less
-than 50 mV. The level-shift servo's tail XST keeps 7 mV and 3 mV at tt and
+The gain-stage copies of every common-mode loop keep 48 mV to 91 mV above
+the model's vdss in this table. Some tails and cascodes keep less than
+50 mV. The level-shift servo's tail XST keeps 7 mV and 3 mV at tt and
 ss, -40 C, and at ss, 85 C it is 4 mV inside vdss with the servo's VREF
 side 12 mV inside, because AVG sits one Vsg of the 3 um diode under VDD
 (doc/failures.rst 1.17). The replica's drain servo tail is 8 mV inside at
-tt (doc/failures.rst 2.16), the amplifier's input tail keeps 9 mV at tt, and the cascode
-gate sink XKT is 2 mV inside at ss, 85 C, which moves only the cascode
-gate. Every row holds at the five corners and the crossings with these
+tt (doc/failures.rst 2.16), and the amplifier's input tail keeps 9 mV at
+tt. At ss, 85 C the cascode gate sink XKT is 2 mV inside, which moves only
+the cascode gate, and the reference cascode XKR keeps 42 mV at code 8 and
+works in triode at code 14, the code of a slow_hot die (doc/failures.rst
+5.12). Every row holds at the five corners and the crossings with these
 margins.
 
 8 Power
@@ -275,7 +281,7 @@ margins.
 The power bench gives 0.781 mW at typical and 1.2 V on the extracted core,
 averaged from 40 us to 50 us after power-up. The breakdown below is the
 schematic's settled operating point at typical (``make op-records``), and
-it totals 0.790 mW.
+it totals 0.801 mW.
 
 ==================  ===================  ============  ==========
 Block               Part                 Current (uA)  Power (uW)
@@ -284,13 +290,13 @@ bias_generator      .                    10.0          12.0
 tuning_loop         trim_ladder          9.8           11.7
 tuning_loop         tuning_replica       291.3         349.5
 tuning_loop         tuning_amplifier     6.7           8.1
-integrator_c1       transconductor       56.9          68.3
-integrator_c1       cm_feedback          40.8          49.0
-integrator_l2       transconductor       73.1          87.8
-integrator_l2       cm_feedback          39.9          47.9
-integrator_c3       transconductor       89.7          107.7
-integrator_c3       cm_feedback          39.9          47.9
-Total               .                    658.2         789.8
+integrator_c1       transconductor       56.8          68.2
+integrator_c1       cm_feedback          44.1          52.9
+integrator_l2       transconductor       73.1          87.7
+integrator_l2       cm_feedback          43.1          51.8
+integrator_c3       transconductor       89.6          107.6
+integrator_c3       cm_feedback          43.1          51.7
+Total               .                    667.7         801.2
 ==================  ===================  ============  ==========
 
 The replica takes 44 % of the power. Its 32 half-width copies a side and

@@ -165,17 +165,19 @@ gives the reason for every size beside the device.
        100 kOhm rppd, and a weak-inversion servo (40 um pair in 4 um
        fingers, 10 uA tail) holds the pair's drain at VREF.
    * - integrator_c1, _l2, _c3
-     - node capacitors 40.70 um, 36.34 um and 42.31 um square (2.48 pF,
-       1.98 pF and 2.69 pF per side), C2 16.38 um square (0.402 pF), centred
-       on the extracted edge. Rs and RL are 0.89 and 0.90 units, and the
+     - node capacitors 39.71 um, 35.52 um and 41.36 um square (2.37 pF,
+       1.89 pF and 2.57 pF per side), C2 17.37 um square (0.455 pF), centred
+       on the extracted edge with the zero at 2.34 times the edge. Rs and RL are 0.89 and 0.90 units, and the
        node-2 cancellation is five 0.44 um by 1.5 um segments in series.
    * - cm_feedback
      - tailless differential-difference pair of four 4.2 um by 8.4 um NMOS
-       (half the pair copies' W/L) with diode loads of eight 4 um by 4 um
-       fingers, a gain stage of 1/4 copies with PMOS cascodes biased from
-       a 1 um by 8 um device on VREF, a cascoded NMOS mirror of 32 um by
-       16 um, 5 um by 2 um PMOS injectors, and two 1.4 unit NBIAS sinks in
-       series on each node. The compensation is 42 kOhm and 7.35 pF.
+       (half the pair copies' W/L) with cascoded diode loads, eight 4 um by
+       4 um fingers on the sense side and eight 8 um by 8 um on the
+       reference side, a gain stage of 3/8 copies with PMOS cascodes biased
+       from a 1 um by 8 um device on VREF, a cascoded NMOS mirror of 48 um
+       by 24 um, 5 um by 2 um PMOS injectors, and two 1.4 unit NBIAS sinks
+       in series on each node. The compensation is 28 kOhm and 11.0 pF in
+       two MIM devices.
    * - bias_generator
      - beta multiplier of ratio 4 built from unit devices with a 24.7 kOhm
        rppd resistor, and a start-up branch. NBIAS and PBIAS give 5 uA in a
@@ -279,31 +281,35 @@ circuit read 0.876 mW in the same bench (sign-off run of commit 97127fc,
 the landed circuit under the five-corner lock). The table below splits the change
 by block from two schematic operating-point records at typical (``make
 op-records``, the landed one on commit 94bbbb2 and the present one on commit
-b497a6b), with the repair that made each difference.
+ec2f866), with the repair that made each difference.
 
 ================  ================  ==============  ==============  ==========================
 Block             Part              Landed (uA)     Present (uA)    Repair
 ================  ================  ==============  ==============  ==========================
 tuning_loop       tuning_replica    290.4           291.3           R4-1, fingered loads
 tuning_loop       tuning_amplifier  0.8             6.7             R4-1, output stage
-integrator_c1     cm_feedback       71.2            40.8            R4-2, DDA at half current
-integrator_l2     cm_feedback       71.2            39.9            R4-2
-integrator_c3     cm_feedback       70.2            39.9            R4-2
-integrator_c1     transconductor    57.4            56.9            R4-4, 1.5 um pair copies
+integrator_c1     cm_feedback       71.2            44.1            R4-2, half DDA current
+integrator_l2     cm_feedback       71.2            43.1            R4-2
+integrator_c3     cm_feedback       70.2            43.1            R4-2
+integrator_c1     transconductor    57.4            56.8            R4-4, 1.5 um pair copies
 integrator_l2     transconductor    75.2            73.1            R4-4
-integrator_c3     transconductor    90.8            89.7            R4-4
-All blocks        .                 747.0           658.2           .
+integrator_c3     transconductor    90.8            89.6            R4-4
+All blocks        .                 747.0           667.7           .
 ================  ================  ==============  ==============  ==========================
 
-The drawn core grew from 0.130 mm2 to 0.156 mm2. The integrators measure
-291.4 um by 165.1 um, 333.5 um by 164.5 um and 305.5 um by 174.0 um
-(``make layout``). The common-mode loops' longer DDA row, larger
-compensation capacitor and longer mirror cascodes widen each cm_feedback
-cell from 116.9 um to 139.8 um. The pair copies of 1.5 um by 1.5 um and the
+The drawn core grew from 0.130 mm2 to 0.186 mm2. The integrators measure
+324.3 um by 178.3 um, 366.3 um by 177.7 um and 338.3 um by 187.2 um
+(``make layout``). Most of the growth is the common-mode loop. Its longer
+DDA row, larger compensation capacitor and longer mirror cascodes
+(R4-2) widened each cm_feedback cell from 116.9 um to 139.8 um, and the
+cascoded loads, the 8 um reference side and the larger copies and lag
+capacitor that hold the node offset (doc/failures.rst 5.9 to 5.11) take it
+to 172.7 um by 93.8 um. The pair copies of 1.5 um by 1.5 um and the
 average sources of 3 um length lengthen each transconductor's arrays, and
-C2 shrank to 0.455 pF for the transmission zero (R4-5). The tuning loop
-of R4-1 is not drawn yet, and its schematic adds about 1,300 um2 of MIM,
-340 um2 of gate area and 150 um2 of rppd.
+C2 shrank to 0.455 pF for the transmission zero (R4-5). The tuning loop of
+R4-1 is not drawn yet, and its schematic adds about 1,300 um2 of MIM,
+340 um2 of gate area and 150 um2 of rppd. A packed floorplan of the core
+(design review R4-11) is the next work.
 
 The noise goal and the power were traded as follows. The noise at slow_hot
 fell from 25.5 nA to 21.7 nA (extracted core) at no cost in power, because

@@ -306,16 +306,19 @@ loop) unless a case names another run.
        throttling its injector, so 1 uA a terminal left about 0.6 uA of
        range, inside the die-to-die spread of the outputs' standing
        current.
-     - Fixed for the source current. The sinks carry 1.4 unit currents, the
-       injectors are 5 um wide and the loads run at half their current
-       (doc/failures.rst 3.10 to 3.15). With +1 uA and with -1 uA into each
-       input no node of any die moves by more than 0.05 mV at the slow and
-       fast corners. The node offset itself misses its own 5 mV bar in
-       one die of 30 (5.38 mV at node 2 at the fast corner), a sense
-       offset of the loop and not its range; both rows stay on the pending
-       list with the attribution of doc/failures.rst 5.8.
+     - Fixed. The sinks carry 1.4 unit currents, the injectors are 5 um
+       wide and the loads run at half their current (doc/failures.rst 3.10
+       to 3.15). With +1 uA and with -1 uA into each input no node of any
+       die moved by more than 0.05 mV at the slow and fast corners. The
+       combined circuit then read 5.38 mV of node offset in one die of 30,
+       a sense offset of the loop and not its range (5.8). The loads are now
+       cascoded, the reference side is 8 um long and the copies carry three
+       load fingers (5.9 to 5.11), which cut the offset sigma of 120 dies at
+       the fast corner from 1.29 mV to 0.91 mV. The largest node offset of
+       the mismatch dies is NODE_OFFSET_WORST against 5 mV, with or without
+       the source current.
      - mismatch bench with source current; own rows mismatch_cm_offset and
-       mismatch_source_cm_offset (pending)
+       mismatch_source_cm_offset at tt, slow and fast
    * - R4-3
      - Serious. At ss, -40 C, 1.32 V the fast and slow supply ramps left
        VTUNE two codes of G apart at the reset code, and no row saw it.
@@ -362,11 +365,13 @@ loop) unless a case names another run.
      - Minor. The common-mode gain-stage copies sat 40 mV to 88 mV inside
        triode by the model's own saturation voltage.
      - Fixed. The cascode gate comes from a long device matched to the DDA
-       into a 1 um by 4.5 um diode, and the loads and copies run at half
-       the current; the copies keep 53 mV to 98 mV above saturation over
-       the five corners (schematic operating point, doc/failures.rst
-       3.13). The cascode gate device XKT itself works 47 mV inside triode
-       at ss, 85 C, 1.08 V, which moves only the cascode gate.
+       into a 1 um by 4.5 um diode (doc/failures.rst 3.13). With the loops
+       of 5.9 to 5.11 the copies keep 48 mV to 91 mV above saturation at
+       tt, slow and ss, 85 C, 1.08 V (operating-point record of commit
+       ec2f866, schematic). The cascode gate device XKT works 2 mV inside
+       triode at ss, 85 C, 1.08 V, which moves only the cascode gate, and
+       the reference cascode XKR keeps 42 mV there at code 8 and works in
+       triode at code 14 (5.12), which adds 0.15 mV of nominal offset.
      - operating-point record (make op-records)
    * - R4-16
      - Moderate. The larger pair copies of R4-4 leave no margin against the

@@ -692,10 +692,10 @@ NMOS mirror 0.24 mV2; cascodes, injectors, sinks and the cascode bias add
 nothing measurable. The copies and loads weigh so much because the DDA
 runs at IC 18 (its gate at VTUNE and its source at VSS), so a 0.5 %
 ratio error reads as 0.65 mV at the node, and that IC does not depend on
-the DDA's W/L. Halving the loads' W/L, copies of the whole load current or
-8 um long loads and copies each cut the sigma by 10 % to 25 % by hand, and
-each costs the copies' 53 mV of headroom (3.13) or the loop margin of 5.3
-and 3.15; none was tried in this work. The rows stay unmet with 5.38 mV.
+the DDA's W/L. Longer loads and copies and copies of a larger share of the
+load current each cut the sigma by 10 % to 25 % by hand, at a cost in the
+copies' headroom (3.13) or in loop margin (5.3 and 3.15). Both were tried
+next (5.9 to 5.11), and the rows are met with them.
 
 5.9 Longer reference side
 -------------------------
@@ -876,3 +876,22 @@ is only run when the first one stops on the time step (measure/bench.py).
 After the resizing of XMTD in 2.15 the same stop came back in other runs of
 the combined circuit; the retry covers every bench that seeds its operating
 point from a power-up.
+
+7.8 Planted fault lost to the model's sweep start
+-------------------------------------------------
+
+The sign-off run on a clean clone of commit 0d39795 met every row, but the
+planted broken average subtraction was not caught: under it the model bench
+stopped at slow and fast_cold, because the first point of node 1's current
+sweep fell to ngspice's transient fallback, and a row with a run that gives
+no value counts as an error, not as a miss. The sweeps seeded Newton from a
+power-up with the own node held, while the sweep leaves the node to a
+current drive. They now seed it from a power-up of their own network, which
+mends fast_cold. At slow the dc command's first point still fails Newton
+from that settled state, where an op from the same nodeset converges. A
+sweep that starts on the fallback is now kept only when that op converges
+by Newton and gives its first row to 1 uV and 1 nA (model/blocks.py); any
+other fallback still fails the run. Under the fault the model then reads
+-26.4 dBc at slow and -33.5 dBc at fast_cold against -40 dBc, and on the
+circuit itself the bench gives the same figures at slow and fast_cold as
+that run (-47.845 dBc and -54.635 dBc, signoff sim of the model bench).

@@ -7,7 +7,7 @@ import numpy as np
 
 from measure import ngspice
 from measure.bench import POWER_UP, ROOT, SETTLE_CONTROL, powered_up_nodeset
-from measure.wrdata import MeasurementError
+from measure.wrdata import MeasurementError, read_table
 from model import filter_model as model
 
 # ----------------------------------------------------------------------
@@ -141,9 +141,9 @@ class Block:
         self.temp = temp
         self.vdd = vdd
         self.folder = corner.folder / f"{cell}_code{code:02d}_{temp:g}C_{vdd:g}V"
-        self.nodeset = ""
+        self.nodesets = {}
 
-    def deck(self, title, body, supply="{vdd}"):
+    def deck(self, title, body, supply="{vdd}", nodeset=""):
         return "\n".join([
             f"* {title}",
             self.corner.models(self.temp, self.vdd),
@@ -154,18 +154,69 @@ class Block:
             f".param code = {self.code}",
             f"Vdd      vdd      0        {supply}",
             instance(self.cell),
-            self.nodeset,
+            nodeset,
             body,
             ".end",
             "",
         ])
 
-    def run(self, name, body, outputs):
-        """Run one analysis; Newton starts from a settled power-up of the block."""
-        if not self.nodeset:
-            settle = self.deck(f"{self.cell} power-up", holds(self.cell) + "\n" + SETTLE_CONTROL, POWER_UP)
-            self.nodeset = powered_up_nodeset(settle, self.folder)
-        return ngspice.run(self.deck(f"{self.cell} {name}", body), self.folder, name, outputs)
+    def run(self, name, body, outputs, ports=None):
+        """Run one analysis; Newton starts from a settled power-up of the block.
+
+        ports is the port network of the analysis when its own node is left
+        to a current drive, and the power-up then uses the same network.
+        The held node's power-up can leave Newton without a DC point there,
+        as with the planted fault of a broken average subtraction.
+        """
+        key = ports or "held"
+        if key not in self.nodesets:
+            network = ports or holds(self.cell)
+            settle = self.deck(f"{self.cell} power-up", network + "\n" + SETTLE_CONTROL, POWER_UP)
+            self.nodesets[key] = powered_up_nodeset(settle, self.folder)
+        deck = self.deck(f"{self.cell} {name}", body, nodeset=self.nodesets[key])
+        try:
+            return ngspice.run(deck, self.folder, name, outputs)
+        except ngspice.OperatingPointError:
+            if ports is None:
+                raise
+        self.check_sweep_start(name, body, key, outputs)
+        return {output: read_table(self.folder / output, columns) for output, columns in outputs.items()}
+
+    def check_sweep_start(self, name, body, key, outputs):
+        """Keep a sweep whose first point came from ngspice's transient fallback only if it is the DC point.
+
+        The dc command's first point can fail Newton where an op from the
+        same nodeset converges (node 1 under the planted broken average
+        subtraction at slow). The op must converge by Newton and give the
+        sweep's first row to 1 uV and 1 nA, or the sweep fails.
+        """
+        (output, columns), = outputs.items()
+        start = f"{name}_start.txt"
+        lines = []
+        for line in body.splitlines():
+            if line.startswith("dc "):
+                line = "op"
+            elif line.startswith(f"wrdata {output}"):
+                line = line.replace(f"wrdata {output}", f"wrdata {start}", 1)
+            lines.append(line)
+        deck = self.deck(f"{self.cell} {name}, start", "\n".join(lines), nodeset=self.nodesets[key])
+        (self.folder / start).unlink(missing_ok=True)
+        ngspice.run(deck, self.folder, f"{name}_start", {})
+
+        # one line of (scale, value) pairs
+        path = self.folder / start
+        fields = path.read_text().split() if path.is_file() else []
+        if len(fields) != 2 * (columns - 1):
+            raise MeasurementError(f"{path}: {len(fields)} fields, expected {2 * (columns - 1)}")
+        try:
+            point = np.array([float(field) for field in fields[1::2]])
+        except ValueError as error:
+            raise MeasurementError(f"{path}: unparsed value") from error
+        sweep = read_table(self.folder / output, columns)
+        tolerance = np.array([1e-6] + [1e-9] * (columns - 2))
+        if np.any(np.abs(point - sweep[0, 1:]) > tolerance):
+            raise MeasurementError(f"{self.cell} {name}: the sweep's first point, from the transient "
+                                   "fallback, is not the DC point of an op")
 
     # ------------------------------------------------------------------
     # Small-signal admittance
@@ -214,10 +265,13 @@ class Block:
         halves = []
         for name, stop in (("rising", limit_a / 2), ("falling", -limit_a / 2)):
             step = SWEEP_STEP_A / 2 if stop > 0 else -SWEEP_STEP_A / 2
-            body = "\n".join([
+            ports = "\n".join([
                 holds(self.cell, free=True),
                 f"Idrive   {net}n     {net}p     dc 0",
                 f"Rload    {net}p     {net}n     {LOAD_OHM}  noisy=0",
+            ])
+            body = "\n".join([
+                ports,
                 ".control",
                 f"dc Idrive 0 {stop:.6g} {step:.6g}",
                 f"let v_in = v({net}p) - v({net}n)",
@@ -225,7 +279,7 @@ class Block:
                 f"wrdata {name}.txt {vectors}",
                 ".endc",
             ])
-            tables = self.run(name, body, {f"{name}.txt": 1 + len(currents)})
+            tables = self.run(name, body, {f"{name}.txt": 1 + len(currents)}, ports=ports)
             halves.append(tables[f"{name}.txt"])
 
         # The floating source puts twice its current into the node as P

@@ -162,3 +162,53 @@ def test_passives_of_the_benches():
     assert adc == pytest.approx((1 / 2e3, 1e-12))
     assert shunts[1] == pytest.approx((1e-6, 0.25e-12 + 15e-15))
     assert shunts[2] == pytest.approx((0.0, 15e-15))
+
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.folder = folder
+        self.netlist = folder / "cells.spice"
+
+    def models(self, temp, vdd):
+        return f".temp {temp:g}\n.param vdd={vdd:g}"
+
+
+def sweep_runs(monkeypatch, start_row):
+    """Stand-in for ngspice.run: the sweep falls back, the check op writes start_row."""
+    names = []
+
+    def run(deck, folder, name, outputs):
+        names.append(name)
+        folder.mkdir(parents=True, exist_ok=True)
+        if name == "settle":
+            (folder / "settled.txt").write_text("time n1p n1n\n5e-05 0.5 0.5\n")
+            return {}
+        if name == "rising":
+            (folder / "rising.txt").write_text("0 1e-8 0 2e-12\n1e-7 2e-3 1e-7 -1e-7\n")
+            raise blocks.ngspice.OperatingPointError("ngspice run rising: no DC operating point")
+        (folder / "rising_start.txt").write_text(start_row)
+        return {}
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+    return names
+
+
+SWEEP_BODY = "\n".join(["Idrive n1n n1p dc 0", ".control", "dc Idrive 0 2e-05 1.25e-07",
+                        "let v_in = v(n1p) - v(n1n)", "wrdata rising.txt v_in c1", ".endc"])
+
+
+def test_sweep_from_the_fallback_is_kept_when_an_op_gives_its_first_point(tmp_path, monkeypatch):
+    names = sweep_runs(monkeypatch, "0.47 1.0000004e-8 0.47 2.0005e-12\n")
+    block = blocks.Block(FakeCorner(tmp_path), "integrator_c1", 8, -40.0, 1.08)
+    tables = block.run("rising", SWEEP_BODY, {"rising.txt": 3}, ports="Idrive n1n n1p dc 0")
+    assert names == ["settle", "rising", "rising_start"]
+    assert tables["rising.txt"].shape == (2, 3)
+
+
+def test_sweep_from_the_fallback_fails_off_the_dc_point_or_with_a_held_node(tmp_path, monkeypatch):
+    sweep_runs(monkeypatch, "0.47 3e-6 0.47 2e-12\n")
+    block = blocks.Block(FakeCorner(tmp_path), "integrator_c1", 8, -40.0, 1.08)
+    with pytest.raises(MeasurementError):
+        block.run("rising", SWEEP_BODY, {"rising.txt": 3}, ports="Idrive n1n n1p dc 0")
+    sweep_runs(monkeypatch, "0.47 1e-8 0.47 2e-12\n")
+    with pytest.raises(blocks.ngspice.OperatingPointError):
+        block.run("rising", SWEEP_BODY, {"rising.txt": 3})

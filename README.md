@@ -40,67 +40,79 @@ devices' gates are the nodes, so VTUNE sets their current and with it G.
 ## 2 Results
 
 All figures below come from the `signoff run signoff/ladder_filter.toml`
-that `.ci/run` made on a clean clone of commit 0d655a9 (about 12 minutes in
-all). The three integrators are drawn and simulated as extracted
-(capacitance only), and the bias generator and tuning loop are schematic.
-Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives;
-fast is ff, 1.32 V, 85 C with bcs passives. Trim is chosen at 27 C and
-1.2 V with each corner's process and passives and held at the corner. The
-table lists every row of the specification and the rows of the design.
-Mismatch rows give the worst of 30 dies at each corner. The model rows
-come from the filter model, whose parameters come from block simulations
-of the extracted integrators at the same corner, at the reset code.
+that `.ci/run` made on a clean clone of commit 0d39795 (CI_TIME in all).
+The three integrators are drawn and simulated as extracted (capacitance
+only), and the bias generator and tuning loop are schematic. The five
+corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
+passives), fast (ff, 1.32 V, 85 C, bcs passives), slow hot (ss, 1.08 V,
+85 C, wcs passives) and fast cold (ff, 1.32 V, -40 C, bcs passives). Trim
+is chosen at 27 C and 1.2 V with each corner's process and passives and
+held at the corner. The table lists every row of the specification and
+the rows of the design. The tuning loop margin is the worse of 1.08 V and
+1.32 V at each corner. Mismatch rows give the worst of 30 dies at each of
+tt, slow and fast. The model rows come from the filter model, whose
+parameters come from block simulations of the extracted integrators at the
+same corner, at the reset code.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| Passband edge after trim (MHz) | 3.906 to 4.494 | 4.197 | 4.223 | 4.053 | met, extracted |
-| Edge at reset code 8, untrimmed, 27 C 1.2 V (MHz) | reported | 4.197 | 3.561 | 5.013 | reported |
-| Trim step (%) | 0 to 3.5 | 3.16 to 3.27 | 3.13 to 3.28 | 3.19 to 3.26 | met |
-| Passband ripple (dB) | at most 0.6 | 0.33 | 0.36 | 0.32 | met |
-| Attenuation from 9.24 MHz (dB) | at least 28 | 31.8 | 31.8 | 31.8 | met |
-| Input noise, 10 kHz to 4.2 MHz (nA rms) | at most 25 | 20.8 | 18.9 | 22.3 | met, extracted core |
-| Input noise, stretch (nA rms) | at most 15 | 20.8 | 18.9 | 22.3 | not met, stretch |
-| THD, 8 uA peak at 500 kHz (dBc) | at most -40 | -58.3 | -56.3 | -58.6 | met |
-| Supply ripple to output, 30 dies (nA) | below 20 | 0.35 to 13.7 | | | met, typical |
-| Tuning loop phase margin (deg) | at least 55 | 68.3 | 75.2 | 68.7 | met |
-| Common-mode loop phase margin (deg) | at least 50 | 62.1 | 62.6 | 61.2 | met |
-| Reference current after both ramps (uA) | at least 1 | 5.57 | 3.48 | 8.41 | met |
-| Power (mW) | at most 1.5 | 0.876 | | | met, typical |
-| 1 MHz gain after power-up, logic in d_cosim (dB) | -1 to 1 | -0.050 | 0.087 | -0.249 | met |
-| Model edge against transistors (%) | at most 3 | 0.07 | 0.04 | 0.13 | met, model |
-| Dynamic range on the model (dB), stretch | at least 50 | 57.4 | 54.3 | 60.0 | met, model |
-| Logic testbench failures | 0 | 0 | | | met, Icarus |
-| Setup and hold slack at slow and fast, 5 % derate (ns) | at least 0 | 8.89 and 0.145 | | | met, OpenROAD |
-| Routing violations | 0 | 0 | | | met, OpenROAD |
-| Node common-mode offset (mV), design | at most 2 | 0.34 | 0.88 | 0.84 | met |
-| VTUNE after both ramps (V), design | 0.3 to 0.8 | 0.474 | 0.504 | 0.475 | met |
-| VTUNE at codes 0 and 15, ss 85 C 1.08 V (V), design | 0.3 to 0.8 | | 0.492 to 0.619 | | met |
-| SEL lines off code 8 in the function run, design | 0 | 0 | 0 | 0 | met |
-| Model THD at 8 uA, code 8 (dBc), design | at most -40 | -59.0 | -49.6 | -67.7 | met, model |
-| Model THD less the transistors' (dB), design | -6 to 6 | -0.76 | 1.04 | -2.22 | met |
-| Largest miss of the model's polynomials (%), design | at most 1 | 0.31 | 0.69 | 0.01 | met, model |
-| Edge of every die after trim (MHz), design | 3.906 to 4.494 | 4.13 to 4.26 | 4.17 to 4.36 | 4.04 to 4.17 | met |
-| Ripple of every die after trim (dB), design | at most 0.6 | 0.37 | 0.44 | 0.35 | met |
-| Attenuation of every die after trim (dB), design | at least 28 | 30.6 | 31.0 | 29.4 | met |
-| Node offset of every die (mV), design | at most 5 | 3.6 | 7.0 | 4.1 | not met, pending |
-| Untrimmed edge sigma over 30 dies (%), design | reported | 1.51 | 1.60 | 1.42 | reported |
-| DC output offset, mean, sigma, worst (uA), design | reported | 0.05, 1.24, 2.13 | 0.07, 1.33, 2.25 | 0.06, 1.17, 1.99 | reported |
+| Row | Limit | Typical | Slow | Fast | Slow hot | Fast cold | Status |
+|---|---|---|---|---|---|---|---|
+| Passband edge after trim (MHz) | 3.906 to 4.494 | 4.160 | 4.285 | 4.156 | 4.113 | 4.272 | met |
+| Edge at reset code 8, untrimmed, 27 C 1.2 V (MHz) | reported | 4.160 | 3.517 | 4.985 | 3.517 | 4.985 | reported |
+| Trim step (%) | 0 to 3.5 | 3.22 to 3.36 | 3.18 to 3.34 | 3.25 to 3.35 | 3.18 to 3.34 | 3.25 to 3.35 | met |
+| Passband ripple (dB) | at most 0.6 | 0.31 | 0.36 | 0.33 | 0.33 | 0.33 | met |
+| Attenuation from 9.24 MHz (dB) | at least 28 | 30.0 | 30.0 | 30.1 | 29.7 | 30.3 | met |
+| Input noise, 10 kHz to 4.2 MHz (nA rms) | at most 25 | 18.3 | 16.4 | 20.1 | 22.0 | 15.0 | met |
+| Input noise, stretch (nA rms) | at most 15 | 18.3 | 16.4 | 20.1 | 22.0 | 15.0 | not met, stretch |
+| THD, 8 uA peak at 500 kHz (dBc) | at most -40 | -58.9 | -57.0 | -60.8 | -65.9 | -50.6 | met |
+| Supply ripple to output, worst of 30 dies (nA) | below 20 | 4.3 | 4.4 | 4.6 |  |  | met |
+| Tuning loop phase margin, 1.08 V and 1.32 V (deg) | at least 55 | 73.3 | 79.4 | 69.0 | 77.0 | 64.8 | met |
+| Common-mode loop phase margin (deg) | at least 50 | 68.0 | 70.0 | 66.0 | 70.4 | 58.3 | met |
+| Reference current after both ramps (uA) | at least 1 | 5.56 | 3.48 | 8.41 | 5.49 | 5.51 | met |
+| Power (mW) | at most 1.5 | 0.792 |  |  |  |  | met |
+| 1 MHz gain after power-up, logic in d_cosim (dB) | -1 to 1 | -0.022 | 0.115 | -0.190 | -0.259 | 0.208 | met |
+| Model edge against transistors (%) | at most 3 | 0.07 | 0.06 | 0.22 | 0.15 | 0.06 | met, model |
+| Dynamic range on the model (dB), stretch | at least 50 | 58.2 | 54.5 | 61.2 | 57.8 | 57.6 | met, model |
+| Logic testbench failures | 0 | 0 | | | | | met, Icarus |
+| Setup and hold slack at slow and fast, 5 % derate (ns) | at least 0 | 8.89 and 0.145 | | | | | met, OpenROAD |
+| Routing violations | 0 | 0 | | | | | met, OpenROAD |
+| Node common-mode offset (mV), design | at most 2 | 0.07 | 0.19 | 0.32 | 0.29 | 0.18 | met |
+| VTUNE after both ramps (V), design | 0.3 to 0.8 | 0.458 | 0.477 | 0.468 | 0.525 | 0.399 | met |
+| VTUNE of the two ramps apart (mV), design | at most 2 | 0.0004 | 0.0003 | 0.0001 | below 0.0001 | below 0.0001 | met |
+| VTUNE ripple, last 10 us (mV), design | at most 2 | below 0.001 | 0.005 | below 0.001 | 0.023 | below 0.001 | met |
+| VTUNE at codes 0 and 15, ss 85 C 1.08 V (V), design | 0.3 to 0.8 |  | 0.467 to 0.588 |  |  |  | met |
+| Attenuation, edge at the window's top (dB), design | at least 28 | 30.1 | 29.9 | 30.2 | 29.9 | 30.2 | met |
+| Pair copies above saturation at full scale (mV), design | at least 25 | 184 | 283 | 98 | 228 | 156 | met |
+| SEL lines off code 8 in the function run, design | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Model THD at 8 uA, code 8 (dBc), design | at most -40 | -58.5 | -47.8 | -67.7 | -60.1 | -54.6 | met, model |
+| Model THD less the transistors' (dB), design | -6 to 6 | 0.42 | 2.17 | -1.23 | 0.04 | 2.05 | met |
+| Largest miss of the model's polynomials (%), design | at most 1 | 0.37 | 0.54 | 0.02 | 0.03 | 0.87 | met, model |
+| Edge of every die after trim (MHz), design | 3.906 to 4.494 | 4.13 to 4.26 | 4.13 to 4.31 | 4.06 to 4.21 |  |  | met |
+| Ripple of every die after trim (dB), design | at most 0.6 | 0.35 | 0.40 | 0.35 |  |  | met |
+| Attenuation of every die after trim (dB), design | at least 28 | 29.8 | 29.7 | 29.9 |  |  | met |
+| Node offset of every die (mV), design | at most 5 | 2.18 | 1.91 | 2.48 |  |  | met |
+| Node offset, 1 uA source current either way (mV), design | at most 5 |  | 1.91 | 2.48 |  |  | met |
 
-The verdict of that run is SIGNOFF OPEN. Every specification row is met at
-every corner on the extracted core. What stands in signoff/pending is the
-node offset of the mismatch dies, which misses its own 5 mV bar in 1 of 90
-dies, and two crossings of the tuning loop (doc/crossings.rst). Each drawn
+The verdict of that run is SIGNOFF OPEN, and signoff/pending is empty.
+Every row of the specification and of the design is met at every corner
+on the extracted core, and the 15 nA noise stretch row is printed as not
+met. Under the same five corners the landed circuit missed the noise at
+slow hot (25.5 nA), the tuning loop margin at slow and 1.32 V (-207
+degrees, a limit cycle) and the node offset of one mismatch die (7.0 mV);
+doc/design_review.rst, section 4, gives each repair. Each drawn
 integrator has its own configuration (signoff/integrator_*.toml) with DRC,
 LVS, extraction and a row on the block, and all three pass. The planted
 faults each fail their item: a missing start-up branch (bias_startup), a
 broken average subtraction (the model's distortion row), a swapped
 common-centroid connection (LVS of integrator_c1) and a wrong reset code of
-trim_control (the logic testbench).
+trim_control (the logic testbench). `make crossings` runs the shortest
+bench of each block at seven crossings of supply, temperature and passives
+outside the locked corners, with the tuning loop at all 16 codes
+(doc/crossings.rst), and every row holds there too.
 
 The datasheet (doc/datasheet.rst) gives the ports, operating conditions,
 every figure with its source, the headroom and inversion of every branch,
 power and noise by block and the trim procedure. The trimmed AC response at
-the three corners is shown below (drawn by `make datasheet-plots` from the
+the five corners is shown below (drawn by `make datasheet-plots` from the
 run's own output).
 
 ![AC response](doc/datasheet_response.png)
