@@ -22,26 +22,30 @@ integrator's nodes at VTUNE. A master loop forces a replica of the pair
 devices to the conductance of a tapped rppd string and sets VTUNE, so G
 follows the resistor and the edge follows 1/(R C). A 4-bit trim code,
 registered by the small logic block trim_control, selects the string's
-tap in steps of 3.1 % to 3.3 %.
+tap in steps of 3.2 % to 3.4 %.
 
 Features:
 
 * 4.2 MHz edge within 7 % after a one-time trim at 27 C and 1.2 V, held
   over 1.08 V to 1.32 V and -40 C to 85 C
-* ripple at most 0.37 dB and attenuation at least 29.4 dB in every die
-  simulated
-* 18.9 nA to 22.3 nA rms of input noise from 10 kHz to 4.2 MHz
-* THD of -56 dBc or better for 8 uA peak at 500 kHz
-* 0.876 mW at 1.2 V, core area 0.130 mm2 drawn
+* ripple at most 0.40 dB and attenuation at least 29.7 dB in every die
+  simulated, and at least 28 dB with the edge anywhere in the window
+* 15.0 nA to 22.0 nA rms of input noise from 10 kHz to 4.2 MHz
+* THD of -50 dBc or better for 8 uA peak at 500 kHz
+* 1 uA of common-mode source current per input absorbed with less than
+  0.05 mV of node movement
+* 0.792 mW at 1.2 V, core area 0.186 mm2 drawn
 
 Unless a table says otherwise, the figures of this datasheet come from the
-sign-off run that ``.ci/run`` made on a clean clone of commit 0d655a9
+sign-off run that ``.ci/run`` made on a clean clone of commit 9e2bc87
 (``signoff run signoff/ladder_filter.toml``). In that run the three
 integrators are drawn and simulated as extracted (capacitance only), and
 the bias generator and tuning loop are simulated from their schematics.
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
-resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs resistors and
-capacitors).
+resistors and capacitors), fast (ff, 1.32 V, 85 C, bcs resistors and
+capacitors), slow hot (ss, 1.08 V, 85 C, wcs) and fast cold (ff, 1.32 V,
+-40 C, bcs).
+
 
 2 Block diagram
 ===============
@@ -112,48 +116,56 @@ Trim clock                          up to 50 MHz, may stop after reset release
 ============================
 
 The table below gives every row of the specification with its limit, the
-figure at each corner, the worst of the three and the source of the
-figure. Trim is chosen at 27 C and 1.2 V with each corner's process and
-passives, and then held at the corner's supply and temperature.
+figure at each corner and the source of the figure. Trim is chosen at 27 C
+and 1.2 V with each corner's process and passives, and then held at the
+corner's supply and temperature. The corners are typical (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 85 C, bcs), slow
+hot (ss, 1.08 V, 85 C, wcs) and fast cold (ff, 1.32 V, -40 C, bcs).
 
-============================================  ==============  =======  =====  =====  ==========  =======================
-Row                                           Limit           Typical  Slow   Fast   Worst       Source
-============================================  ==============  =======  =====  =====  ==========  =======================
-Passband edge after trim (MHz)                3.906 to 4.494  4.197    4.223  4.053  4.053 fast  extracted core
-Edge at reset code 8, 27 C, 1.2 V (MHz)       reported        4.197    3.561  5.013  .           extracted core
-Trim code chosen                              .               8        13     2      .           extracted core
-Largest trim step (%)                         0 to 3.5        3.27     3.28   3.26   3.28 slow   extracted core
-Passband ripple after trim (dB)               at most 0.6     0.33     0.36   0.32   0.36 slow   extracted core
-Attenuation from 9.24 MHz (dB)                at least 28     31.8     31.8   31.8   31.8 slow   extracted core
-Input noise, 10 kHz to 4.2 MHz (nA rms)       at most 25      20.8     18.9   22.3   22.3 fast   extracted core
-Input noise, stretch (nA rms)                 at most 15      20.8     18.9   22.3   22.3 fast   extracted core, not met
-THD, 8 uA peak at 500 kHz (dBc)               at most -40     -58.3    -56.3  -58.6  -56.3 slow  extracted core
-Output for 10 mV supply ripple at 1 MHz (nA)  below 20        13.7     .      .      13.7 tt     extracted core, 30 dies
-Tuning loop phase margin (deg)                at least 55     68.3     75.2   68.7   68.3 tt     schematic loop
-Common-mode loop phase margin (deg)           at least 50     62.1     62.6   61.2   61.2 fast   extracted core
-Reference current after both ramps (uA)       at least 1      5.57     3.48   8.41   3.48 slow   schematic bias
-Power at 1.2 V (mW)                           at most 1.5     0.876    .      .      0.876 tt    extracted core
-1 MHz gain through the whole circuit (dB)     -1 to 1         -0.05    0.09   -0.25  -0.25 fast  extracted core, logic
-Model edge against the transistors (%)        at most 3       0.07     0.04   0.13   0.13 fast   model
-Dynamic range, stretch (dB)                   at least 50     57.4     54.3   60.0   54.3 slow   model
-============================================  ==============  =======  =====  =====  ==========  =======================
+============================================  ==============  =======  =====  =====  ========  =========  =======================
+Row                                           Limit           Typical  Slow   Fast   Slow hot  Fast cold  Source
+============================================  ==============  =======  =====  =====  ========  =========  =======================
+Passband edge after trim (MHz)                3.906 to 4.494  4.160    4.285  4.156  4.113     4.272      extracted core
+Edge at reset code 8, 27 C, 1.2 V (MHz)       reported        4.160    3.517  4.985  3.517     4.985      extracted core
+Trim code chosen                              .               8        14     3      14        3          extracted core
+Largest trim step (%)                         0 to 3.5        3.36     3.34   3.35   3.34      3.35       extracted core
+Passband ripple after trim (dB)               at most 0.6     0.31     0.36   0.33   0.33      0.33       extracted core
+Attenuation from 9.24 MHz (dB)                at least 28     30.0     30.0   30.1   29.7      30.3       extracted core
+Input noise, 10 kHz to 4.2 MHz (nA rms)       at most 25      18.3     16.4   20.1   22.0      15.0       extracted core
+Input noise, stretch (nA rms)                 at most 15      18.3     16.4   20.1   22.0      15.0       not met
+THD, 8 uA peak at 500 kHz (dBc)               at most -40     -58.9    -57.0  -60.8  -65.9     -50.6      extracted core
+Output for 10 mV supply ripple at 1 MHz (nA)  below 20        4.3      4.4    4.6    .         .          extracted core, 30 dies
+Tuning loop phase margin (deg)                at least 55     73.3     79.4   69.0   77.0      64.8       schematic loop
+Common-mode loop phase margin (deg)           at least 50     68.0     70.0   66.0   70.4      58.3       extracted core
+Reference current after both ramps (uA)       at least 1      5.56     3.48   8.41   5.49      5.51       schematic bias
+Power at 1.2 V (mW)                           at most 1.5     0.792    .      .      .         .          extracted core
+1 MHz gain through the whole circuit (dB)     -1 to 1         -0.02    0.12   -0.19  -0.26     0.21       extracted core, logic
+Model edge against the transistors (%)        at most 3       0.07     0.06   0.22   0.15      0.06       model
+Dynamic range, stretch (dB)                   at least 50     58.2     54.5   61.2   57.8      57.6       model
+============================================  ==============  =======  =====  =====  ========  =========  =======================
 
-The design's own rows are listed below. The node offset is the largest
-static difference of a core node from VTUNE after trim, the tuning
-voltage is read after a 1 us and a 100 us supply ramp, and the model rows
-compare the model with the whole filter at the reset code.
+The tuning loop margin is the worse of 1.08 V and 1.32 V at each corner,
+over codes 0, 8, 15 and the trimmed code. The design's own rows are listed
+below. The node offset is the largest static difference of a core node
+from VTUNE after trim, the tuning voltage is read after a 1 us and a
+100 us supply ramp, and the model rows compare the model with the whole
+filter at the reset code.
 
-=============================================  ===========  =======  ============  =====  =====================
-Row                                            Limit        Typical  Slow          Fast   Source
-=============================================  ===========  =======  ============  =====  =====================
-Node offset from VTUNE (mV)                    at most 2    0.34     0.88          0.84   extracted core
-VTUNE after both ramps (V)                     0.3 to 0.8   0.474    0.504         0.475  schematic loop
-VTUNE at codes 0 and 15, ss, 85 C, 1.08 V (V)  0.3 to 0.8   .        0.49 to 0.62  .      schematic loop
-SEL lines off code 8 during the function run   0            0        0             0      logic in d_cosim
-Model THD, 8 uA at 500 kHz, code 8 (dBc)       at most -40  -59.0    -49.6         -67.7  model
-Model THD less the transistors' (dB)           -6 to 6      -0.76    1.04          -2.22  model, extracted core
-Largest miss of the model's polynomials (%)    at most 1    0.31     0.69          0.01   model
-=============================================  ===========  =======  ============  =====  =====================
+=============================================  ===========  =======  ============  ======  ========  =========  =====================
+Row                                            Limit        Typical  Slow          Fast    Slow hot  Fast cold  Source
+=============================================  ===========  =======  ============  ======  ========  =========  =====================
+Node offset from VTUNE (mV)                    at most 2    0.07     0.19          0.32    0.29      0.18       extracted core
+VTUNE after both ramps (V)                     0.3 to 0.8   0.458    0.477         0.468   0.525     0.399      schematic loop
+VTUNE of the two ramps apart (mV)              at most 2    0.0004   0.0003        0.0001  0.0000    0.0000     schematic loop
+VTUNE ripple over the last 10 us (mV)          at most 2    0.000    0.005         0.000   0.023     0.000      schematic loop
+VTUNE at codes 0 and 15, ss, 85 C, 1.08 V (V)  0.3 to 0.8   .        0.47 to 0.59  .       .         .          schematic loop
+Attenuation, edge at the window's top (dB)     at least 28  30.1     29.9          30.2    29.9      30.2       extracted core
+Pair copies above vdss at full scale (mV)      at least 25  184      283           98      228       156        extracted core
+SEL lines off code 8 during the function run   0            0        0             0       0         0          logic in d_cosim
+Model THD, 8 uA at 500 kHz, code 8 (dBc)       at most -40  -58.5    -47.8         -67.7   -60.1     -54.6      model
+Model THD less the transistors' (dB)           -6 to 6      0.42     2.17          -1.23   0.04      2.05       model, extracted core
+Largest miss of the model's polynomials (%)    at most 1    0.37     0.54          0.02    0.03      0.87       model
+=============================================  ===========  =======  ============  ======  ========  =========  =====================
 
 The logic rows are listed below. The flow times its own slow and fast
 corners, so each figure is the worse of the two.
@@ -178,25 +190,25 @@ temperature. The table gives the spread over the dies.
 ==============================================  ================  ===============  ===============  ===============
 Figure                                          Limit             Typical          Slow             Fast
 ==============================================  ================  ===============  ===============  ===============
-Edge after trim (MHz)                           3.906 to 4.494    4.133 to 4.263   4.173 to 4.363   4.039 to 4.171
-Ripple after trim, largest (dB)                 at most 0.6       0.37             0.44             0.35
-Attenuation after trim, least (dB)              at least 28       30.6             31.0             29.4
-Node offset from VTUNE, largest (mV)            at most 5         3.6              7.0 (not met)    4.1
-Untrimmed edge at code 8, sigma (%)             reported          1.51             1.60             1.42
-DC output offset, mean (uA)                     reported          0.05             0.07             0.06
-DC output offset, sigma (uA)                    reported          1.24             1.33             1.17
-DC output offset, worst (uA)                    reported          2.13             2.25             1.99
-Output for 10 mV supply ripple, largest (nA)    below 20          13.7             .                .
+Edge after trim (MHz)                           3.906 to 4.494    4.133 to 4.260   4.133 to 4.313   4.063 to 4.210
+Trim code chosen                                .                 8 to 9           13 to 14         2 to 4
+Ripple after trim, largest (dB)                 at most 0.6       0.35             0.40             0.35
+Attenuation after trim, least (dB)              at least 28       29.8             29.7             29.9
+Node offset from VTUNE, largest (mV)            at most 5         2.18             1.91             2.48
+Same with 1 uA source current either way (mV)   at most 5         .                1.91             2.48
+Untrimmed edge at code 8, sigma (%)             reported          1.02             1.08             0.93
+DC output offset, mean (uA)                     reported          0.08             0.07             0.09
+DC output offset, sigma (uA)                    reported          0.87             0.94             0.82
+DC output offset, worst (uA)                    reported          1.64             1.79             1.58
+Output for 10 mV supply ripple, largest (nA)    below 20          4.3              4.4              4.6
 ==============================================  ================  ===============  ===============  ===============
 
 The DC output offset is the differential output current with no input
-after trim. It comes from the pair copies, which are 1 um by 1 um because
-of G and the pair-length rule, and its sigma of about 1.25 uA is 16 % of
-the 8 uA full scale. The table above predates the rework of the
-common-mode loops (R4-2). After it, every one of the 90 dies holds its
-nodes within 4.81 mV of VTUNE, and within 4.85 mV with 1 uA of DC source
-current into each input either way (mismatch bench on the extracted core,
-30 dies at each corner), against the 5 mV design rows.
+after trim. It comes from the pair copies, and its sigma of about 0.9 uA is
+11 % of the 8 uA full scale. The node offset is the common-mode loops'
+sense offset, whose sigma is 0.91 mV over 120 dies at the fast corner
+(doc/failures.rst 5.11). The source current that the ports allow moves no
+node by more than 0.05 mV.
 
 7 Headroom, stacking and device choices
 =======================================
@@ -322,8 +334,9 @@ integrator_c3  11.8          10.3          13.9
 All            18.2          16.0          21.2
 =============  ============  ============  ============
 
-The transistors give NOISE_TRANSISTORS after trim (noise bench, extracted
-core). The model's figures are at the reset code, so its fast corner, whose
+The transistors give 18.3 nA, 16.4 nA, 20.1 nA, 22.0 nA and 15.0 nA at
+typical, slow, fast, slow hot and fast cold after trim (noise bench,
+extracted core). The model's figures are at the reset code, so its fast corner, whose
 edge sits at 5.0 MHz there, reads higher. The bias generator and the
 tuning loop reach the nodes mostly as common mode, and their share is
 inside each integrator's figure.
@@ -358,13 +371,13 @@ non-volatile memory.
 2. Measure the edge: drive a tone near 4.2 MHz and compare its gain with a
    tone at 1 MHz, or use the ADC's own spectrum of a swept or noise input.
 3. Step the code up to raise the edge and down to lower it. Each code
-   moves the edge by 3.1 % to 3.3 %. Choose the code whose edge is
+   moves the edge by 3.2 % to 3.4 %. Choose the code whose edge is
    nearest 4.2 MHz (the benches choose it the same way).
 4. Write the code on trim[3:0]. It reaches SEL on the fourth rising clock
    edge after the pins settle. The clock may then stop, and SEL holds.
 
-The benches find code 8 at tt, 13 at slow and 2 at fast. Over 90 dies the
-chosen edges lie within 4.039 MHz to 4.363 MHz.
+The benches find code 8 at tt, 14 at slow and slow hot and 3 at fast and
+fast cold. Over 90 dies the chosen edges lie within 4.063 MHz to 4.313 MHz.
 
 11 Typical curves
 =================
@@ -398,9 +411,9 @@ below, and each cell passes DRC and LVS in its own sign-off configuration.
 =============  ================
 Cell           Size (um)
 =============  ================
-integrator_c1  254.8 by 163.0
-integrator_l2  263.1 by 162.3
-integrator_c3  264.2 by 171.8
+integrator_c1  324.3 by 178.3
+integrator_l2  366.3 by 177.7
+integrator_c3  338.3 by 187.2
 =============  ================
 
 .. image:: layout_integrator_c1.png
@@ -411,7 +424,17 @@ cells. The bias generator and the tuning loop are not drawn yet.
 13 Known limitations
 ====================
 
-The items below are open. Each stands in the project's pending list or in
-doc/failures.rst.
+The items below are open. Each stands in doc/failures.rst or in the design
+note's open items, and no row of the specification or the design is
+missed.
 
-* The noise stretch row (15 nA) is not met.
+* The noise stretch row (15 nA) is not met, and the 20 nA goal is missed at
+  slow hot (22.0 nA).
+* The common-mode loop margin at fast cold (58.3 degrees) is under the
+  plan's 65 degree goal.
+* The level-shift servo's tail and VREF-side device, the replica's drain
+  servo tail, the cascode gate sink and, at ss, 85 C and code 14, the
+  reference cascode work at or just inside their saturation voltage
+  (section 7).
+* The bias generator and the tuning loop are not drawn, and the core has
+  no power-down mode yet.

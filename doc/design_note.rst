@@ -72,7 +72,8 @@ holds it at every corner. It is read on the extracted core, whose drain and
 gate voltages carry the wiring capacitance. Extraction renumbers the
 devices, so the bench finds the pair copies by their connections (gate on
 the integrator's own node, one end on VSS and the other on a node or the
-output). The table below gives the figure (thd bench, extracted core). The
+output). The table below gives the figure (thd bench, extracted core, sign-off
+run named in section 10). The
 1 um copies read 97 mV at the fast corner and 158 mV at fast_cold on the
 same bench, so the swing sets the margin far more than the threshold.
 
@@ -80,8 +81,10 @@ The table below splits the input noise at slow_hot by kind of device, for
 the 1 um pair copies with 10 um by 2 um sources and for the present sizes
 (noise bench deck rerun with every source written, schematic core, each
 at its own trimmed code). The figures are the rms of each group alone, in
-nA, and the groups add in power. The extracted core reads 25.5 nA and
-21.7 nA.
+nA, and the groups add in power. The split is of the transconductor work
+alone. The extracted core read 25.5 nA before it, and reads 22.0 nA with
+the common-mode loops of doc/failures.rst 5.11 as well (sign-off run named
+in section 10).
 
 ===================================  ==========  =========
 Contribution                         1 um pairs  Present
@@ -100,11 +103,11 @@ Total                                25.0        20.9
 ==========  ============================  ===================
 Corner      Least drain margin (mV)       Tone that sets it
 ==========  ============================  ===================
-tt          188                           4.2 MHz
+tt          184                           4.2 MHz
 slow        283                           4.2 MHz
-fast        97                            4.2 MHz
-slow_hot    231                           4.2 MHz
-fast_cold   153                           4.2 MHz
+fast        98                            4.2 MHz
+slow_hot    228                           4.2 MHz
+fast_cold   156                           4.2 MHz
 ==========  ============================  ===================
 
 3 Headroom at every corner
@@ -211,37 +214,35 @@ temperature. The code is predicted from the edge at reset code 8 with a
 step of 3.4 % and checked against its neighbour. The table below compares
 the landed circuit (schematic, 30 dies at tt, ``signoff sim`` of the
 mismatch bench on commit f5dcdb5's circuit) with the present one (extracted
-core, 30 dies a corner, sign-off run of commit 8d16735).
+core, 30 dies a corner, sign-off run named in section 10).
 
 =============================================  ===============  ===================================
 Figure                                         Landed, tt       Present, tt / slow / fast
 =============================================  ===============  ===================================
-Untrimmed edge at code 8, sigma (%)            2.5              1.51 / 1.60 / 1.42
-Edge after trim (MHz)                          4.14 to 4.27     4.13 to 4.26 / 4.17 to 4.36 / 4.04 to 4.17
-Ripple after trim, largest (dB)                0.49             0.37 / 0.44 / 0.35
-Attenuation after trim, least (dB)             29.6             30.6 / 31.0 / 29.4
-Node common-mode offset, largest (mV)          12.9             3.6 / 7.0 / 4.1
-Output offset, mean and sigma (uA)             n/a, 1.35        0.05, 1.24 / 0.07, 1.33 / 0.06, 1.17
-Output offset, worst (uA)                      2.42             2.13 / 2.25 / 1.99
+Untrimmed edge at code 8, sigma (%)            2.5              1.02 / 1.08 / 0.93
+Edge after trim (MHz)                          4.14 to 4.27     4.13 to 4.26 / 4.13 to 4.31 / 4.06 to 4.21
+Ripple after trim, largest (dB)                0.49             0.35 / 0.40 / 0.35
+Attenuation after trim, least (dB)             29.6             29.8 / 29.7 / 29.9
+Node common-mode offset, largest (mV)          12.9             2.18 / 1.91 / 2.48
+Output offset, mean and sigma (uA)             n/a, 1.35        0.08, 0.87 / 0.07, 0.94 / 0.09, 0.82
+Output offset, worst (uA)                      2.42             1.64 / 1.79 / 1.58
 =============================================  ===============  ===================================
 
 The untrimmed edge spread was found by switching mismatch off one group of
 devices at a time (schematic, tt). The common-mode loops gave 1.7 % of edge
-sigma, the replica 1.4 % and the signal path 0.7 %. In each loop the DDA,
-the ratio of the PMOS loads to their copies and the NMOS mirror each gave
-1.4 mV to 1.9 mV of node offset. The repairs are listed in section 4. The
-half-width copies that the common centroid needs raised the spread again
-from 1.19 % to about 1.5 %, because narrow devices carry a larger width
-mismatch, so the 1.5 % goal is met at tt only within the spread of 30 dies.
-One die of 90 still puts a node 7.0 mV from VTUNE at the slow corner, where
-its loop runs out of injector current (doc/failures.rst 5.6).
+sigma, the replica 1.4 % and the signal path 0.7 %, and the repairs are
+listed in section 4. The same method on 120 dies at the fast corner
+(extracted core) put the loops' node offset sigma at 1.29 mV on the loops
+of R4-2, shared by the gain-stage copies, the DDA loads, the DDA and the
+NMOS mirror (doc/failures.rst 5.8). Cascoded loads, a reference side 8 um
+long and copies of three load fingers cut it to 0.91 mV (5.9 to 5.11), and
+the untrimmed edge sigma fell from about 1.5 % to about 1.0 % with it.
 
 The DC output offset comes from the pair copies. With the signal path's
-mismatch switched off its sigma falls from 1.16 uA to 0.13 uA, while the
-common-mode loops and the replica add nothing measurable. These figures
-were taken with pair copies of 1 um by 1 um. The present copies of 1.5 um
-by 1.5 um have 2.25 times the gate area, and their share is expected to
-fall, but the mismatch run has not been repeated on them.
+mismatch switched off its sigma fell from 1.16 uA to 0.13 uA (1 um by 1 um
+copies), while the common-mode loops and the replica added nothing
+measurable. The copies of 1.5 um by 1.5 um have 2.25 times the gate area,
+and the sigma fell to 0.82 uA to 0.94 uA.
 
 6 Drawn core
 ============
@@ -253,28 +254,29 @@ transconductor form one common-centroid NMOS array of halves, the diode and
 every output's average sources are interdigitated in one PMOS row with
 dummies at both ends, the DDA quad is common-centroid, and the two sides of
 each node capacitor sit side by side. The table below gives each cell and
-its own row (sign-off run of its configuration on commit 8d16735, extracted,
-capacitance only).
+its own row (sign-off run of its configuration in the run named in
+section 10, extracted, capacitance only).
 
 =============  ================  ===========  ===========================
 Cell           Size (um)         Row          tt / slow / fast (MHz)
 =============  ================  ===========  ===========================
-integrator_c1  254.8 by 163.0    node pole    3.15 / 2.64 / 3.80
-integrator_l2  263.1 by 162.3    unity gain   5.28 / 4.65 / 6.15
-integrator_c3  264.2 by 171.8    node pole    2.66 / 2.23 / 3.22
+integrator_c1  324.3 by 178.3    node pole    3.29 / 2.76 / 3.95
+integrator_l2  366.3 by 177.7    unity gain   5.28 / 4.63 / 6.13
+integrator_c3  338.3 by 187.2    node pole    2.68 / 2.24 / 3.22
 =============  ================  ===========  ===========================
 
 Extraction adds about 80 fF a side to each node, most of it inside the
 blocks, which put the edge at code 8 about 5 % low. The node capacitors were
-re-centred on the extracted edge, so the reset code gives 4.20 MHz at
-typical. The extracted figures of the filter are in the README.
+re-centred on the extracted edge, so the reset code gave 4.19 MHz at
+typical. The larger common-mode loops of 5.11 add node capacitance, and
+the reset code now gives 4.16 MHz (-1.0 %), which trim takes up. The extracted figures of the filter are in the README.
 
 .. image:: layout_integrator_c1.png
 
 7 Power and area
 ================
 
-The power bench reads 0.781 mW at typical and 1.2 V on the extracted core,
+The power bench reads 0.792 mW at typical and 1.2 V on the extracted core,
 averaged from 40 us to 50 us after power-up (sign-off run named in
 section 10), against the 1.5 mW limit and the 1.0 mW goal. The landed
 circuit read 0.876 mW in the same bench (sign-off run of commit 97127fc,
@@ -312,7 +314,7 @@ R4-1 is not drawn yet, and its schematic adds about 1,300 um2 of MIM,
 (design review R4-11) is the next work.
 
 The noise goal and the power were traded as follows. The noise at slow_hot
-fell from 25.5 nA to 21.7 nA (extracted core) at no cost in power, because
+fell from 25.5 nA to 22.0 nA (extracted core) at no cost in power, because
 the pair copies kept their W/L and current and gained gate area. Reaching
 the 20 nA goal by G instead would cost about 1.2 mW (design review R4-16),
 so the goal is left open (doc/failures.rst 1.11).
@@ -453,22 +455,39 @@ layout has no DRC, antenna, slew, capacitance or fanout violation (flow
 bench in the same run). The kit's density rules are not counted, because a
 block of 118 um cannot meet them alone.
 
-10 Open items
-=============
+10 Sign-off run and open items
+==============================
 
-The items below are known and not yet closed. Each figure names its source.
+The figures of sections 5 to 7 come from the sign-off run that ``.ci/run``
+made on a clean clone of commit 9e2bc87 (27.5 minutes in all), with the five
+corners of the lock, the integrators extracted and the bias and tuning
+loop on their schematics. Every row of the specification and of the design
+is met there, every configuration reads SIGNOFF PASS, and signoff/pending
+is empty. The items below are known and
+not yet closed. Each figure names its source.
 
-* The common-mode loop margin is 60.9 degrees at ff, -40 C, 1.32 V (node 2)
-  and 64.9 to 68.4 degrees at the other corners (extracted), under the
-  65 degree goal at two of them.
-* The noise at slow_hot is 21.7 nA (extracted), over the 20 nA goal
-  (Design failures, 1.11).
-* The cascode gate device XKT of every common-mode loop works 47 mV inside
-  triode at ss, 85 C, 1.08 V (doc/operating_points.rst, doc/failures.rst
-  3.13). The gain-stage copies stay in saturation.
+* The noise at slow_hot is 22.0 nA (extracted), over the 20 nA goal
+  (doc/failures.rst 1.11), and the 15 nA stretch row is not met.
+* The common-mode loop margin is 58.3 degrees at fast_cold and 66.0 to
+  70.4 degrees at the other corners (cmfb bench, extracted), under the
+  plan's 65 degree goal at fast_cold.
+* The level-shift servo's tail and VREF-side device work 4 mV and 12 mV
+  inside saturation at ss, 85 C, 1.08 V, the replica's drain servo tail
+  8 mV inside at tt, and the cascode gate sink XKT 2 mV inside at ss, 85 C
+  (doc/operating_points.rst, doc/failures.rst 1.17 and 2.16). The
+  reference cascode XKR works in triode at ss, 85 C at code 14 (5.12).
+  Every row holds with these margins.
+* The node capacitors were not re-centred after the loops of 5.11, so the
+  reset code gives 4.16 MHz at typical and a slow die trims to code 13 or
+  14 of 15.
 * The outputs put a standing common-mode current on nodes 1 and 3 that
   drifts from -0.65 uA at ss, 85 C to +1.3 uA at ff, -40 C and spreads by
   about 0.5 uA sigma over the dies (doc/failures.rst 3.10). The loops absorb
   it, at the cost of 1.4 unit sinks.
 * The differential-difference pair reads the differential swing as common
-  mode (square law), which sets the distortion at -56 to -59 dBc.
+  mode (square law), which sets the distortion at -50.6 dBc at fast_cold
+  and -57 to -66 dBc elsewhere.
+* The bias generator and the tuning loop are not drawn, the core is not
+  packed (0.186 mm2 against the 0.07 mm2 goal of design review R4-11), and
+  the layout cases R4-6 to R4-10 and the power-down of R4-14 and R4-15 are
+  open for the drawing of the whole IP.

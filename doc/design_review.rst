@@ -296,8 +296,8 @@ loop) unless a case names another run.
        recovers a loop that overruns at 1.08 V, and the Miller zero sits
        near 4 MHz (doc/failures.rst 2.10 to 2.14). The tuning bench runs
        codes 0, 8, 15 and the trimmed code at both supply ends; the margin
-       is 64.7 degrees at least (fast_cold, 1.32 V) and 68.9 to 81.1
-       degrees at the other corners. Both crossings left the pending list;
+       is 64.8 degrees at least (fast_cold, 1.32 V) and 69.0 degrees or
+       more at the other corners. Both crossings left the pending list;
        make crossings runs all 16 codes (doc/crossings.rst).
      - locked row tuning_loop_margin at 1.08 V and 1.32 V at every corner;
        own row tuning_hot_low_supply; make crossings
@@ -315,7 +315,7 @@ loop) unless a case names another run.
        cascoded, the reference side is 8 um long and the copies carry three
        load fingers (5.9 to 5.11), which cut the offset sigma of 120 dies at
        the fast corner from 1.29 mV to 0.91 mV. The largest node offset of
-       the mismatch dies is NODE_OFFSET_WORST against 5 mV, with or without
+       the mismatch dies is 2.48 mV against 5 mV, with or without
        the source current.
      - mismatch bench with source current; own rows mismatch_cm_offset and
        mismatch_source_cm_offset at tt, slow and fast
@@ -326,7 +326,7 @@ loop) unless a case names another run.
        the load gates past about 0.84 V, so RAISE and LOWER took turns in a
        relaxation cycle of 0.5 us (doc/failures.rst 2.11). With the servo
        of R4-1 both ramps end within 0.0004 mV of each other at every
-       corner, and VTUNE moves by at most 0.022 mV over the last 10 us of
+       corner, and VTUNE moves by at most 0.023 mV over the last 10 us of
        either ramp.
      - own rows tuning_startup_agreement and tuning_startup_settled (at
        most 2 mV) at every corner
@@ -339,8 +339,8 @@ loop) unless a case names another run.
        (schematic) put the pair copies' flicker noise at 14.1 nA before and
        9.5 nA after, the average sources' white noise at 13.5 nA and
        11.7 nA, and the total at 25.0 nA and 20.9 nA. The extracted core
-       reads 15.0 nA to 21.7 nA over the five corners, under the limit;
-       the 20 nA goal is missed at slow_hot (21.7 nA, three attempts in
+       reads 15.0 nA to 22.0 nA over the five corners, under the limit;
+       the 20 nA goal is missed at slow_hot (22.0 nA, three attempts in
        doc/failures.rst 1.11), and the 15 nA stretch row is printed as
        missed.
      - locked row input_noise at every corner; make crossings runs the
@@ -353,7 +353,7 @@ loop) unless a case names another run.
      - Fixed. C2 is 0.455 pF drawn and the node capacitors were re-centred
        on the extracted edge, which puts the zero at 2.34 times the edge
        (doc/failures.rst 1.16). With the edge at the highest code inside
-       the window the attenuation is 29.9 dB to 30.1 dB over the five
+       the window the attenuation is 29.9 dB to 30.2 dB over the five
        corners. The attenuation at the trimmed code fell from about 31.8 dB
        to 29.7 dB to 30.3 dB, the cost of the correct zero.
      - own row window_top_attenuation (ac bench) at every corner
@@ -381,5 +381,5 @@ loop) unless a case names another run.
        32 pair copies during an 8 uA peak tone at 500 kHz and at 4.2 MHz;
        it is 98 mV at the fast corner and 156 mV at fast_cold against
        25 mV. The noise goal and power are reported together in the design
-       note: 21.7 nA at slow_hot and 0.78 mW at typical.
+       note: 22.0 nA at slow_hot and 0.79 mW at typical.
      - own row pair_saturation (thd bench) at every corner

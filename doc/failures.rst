@@ -73,7 +73,7 @@ A subcircuit parameter named ``ln`` collides with the ngspice function
 ``ln()``. The length parameters are named ``lenn`` and ``lenp``.
 
 1.9 Noise at ss, 85 C, 1.08 V
-----------------------------
+-----------------------------
 
 The input noise after trim was 25.5 nA at slow_hot against the 25 nA row
 (noise bench, extracted core). A .noise run of the schematic at that
@@ -168,7 +168,7 @@ to 2.15 the same case keeps 64.7 degrees (tuning bench, fast_cold at
 1.32 V, extracted core).
 
 1.16 Transmission zero above the prototype's
----------------------------------------------
+--------------------------------------------
 
 On the extracted core the attenuation from 9.24 MHz fell to 27.5 dB at
 tt, code 10, where the edge is 4.473 MHz and still inside its window. The
@@ -183,7 +183,7 @@ the edge, and the node capacitors were re-centred for 4.21 MHz at code 8
 it at every corner.
 
 1.17 Level-shift servo squeezed after the noise work
----------------------------------------------------
+----------------------------------------------------
 
 The operating-point record of the combined circuit (make op-records on
 commit b497a6b, schematic) puts the tail XST of every level-shift servo
@@ -455,7 +455,7 @@ costs the loop gain that holds the offset, so the loops keep their
 current is set by its matching (section 2), which is short already.
 
 3.10 Node range for source common-mode current
------------------------------------------------
+----------------------------------------------
 
 With 1 uA of DC current into each input, one slow die of 30 put node 1
 8.3 mV from VTUNE, its injector cut off and its gain node at 0.88 V. At

@@ -40,7 +40,7 @@ devices' gates are the nodes, so VTUNE sets their current and with it G.
 ## 2 Results
 
 All figures below come from the `signoff run signoff/ladder_filter.toml`
-that `.ci/run` made on a clean clone of commit 0d39795 (CI_TIME in all).
+that `.ci/run` made on a clean clone of commit 9e2bc87 (27.5 minutes in all).
 The three integrators are drawn and simulated as extracted (capacitance
 only), and the bias generator and tuning loop are schematic. The five
 corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
@@ -92,10 +92,10 @@ same corner, at the reset code.
 | Node offset of every die (mV), design | at most 5 | 2.18 | 1.91 | 2.48 |  |  | met |
 | Node offset, 1 uA source current either way (mV), design | at most 5 |  | 1.91 | 2.48 |  |  | met |
 
-The verdict of that run is SIGNOFF OPEN, and signoff/pending is empty.
-Every row of the specification and of the design is met at every corner
-on the extracted core, and the 15 nA noise stretch row is printed as not
-met. Under the same five corners the landed circuit missed the noise at
+The verdict of that run is SIGNOFF PASS for every configuration, and
+signoff/pending is empty. Every row of the specification and of the design
+is met at every corner on the extracted core, and the 15 nA noise stretch
+row is printed as not met. Under the same five corners the landed circuit missed the noise at
 slow hot (25.5 nA), the tuning loop margin at slow and 1.32 V (-207
 degrees, a limit cycle) and the node offset of one mismatch die (7.0 mV);
 doc/design_review.rst, section 4, gives each repair. Each drawn
