@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import bench, response  # noqa: E402
-from measure.wrdata import MeasurementError  # noqa: E402
+from measure.wrdata import read_point  # noqa: E402
 
 # node pairs of the core, in ladder_filter's names
 PAIRS = [("iinp", "iinn"), ("xdut.xcore.n2p", "xdut.xcore.n2n"), ("xdut.xcore.n3p", "xdut.xcore.n3n")]
@@ -44,19 +44,6 @@ wrdata {name} {offsets}
 """
 
 
-def point_values(path, count):
-    """The values of one wrdata line of an operating point, scale columns dropped."""
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    fields = path.read_text().split()
-    if len(fields) != 2 * count:
-        raise MeasurementError(f"{path}: {len(fields)} fields, expected {2 * count}")
-    try:
-        return np.array([float(value) for value in fields[1::2]])
-    except ValueError as error:
-        raise MeasurementError(f"{path}: unparsed value") from error
-
-
 def source_file(current):
     return f"op_{'plus' if current > 0 else 'minus'}{abs(current):g}u.txt"
 
@@ -74,8 +61,8 @@ def trimmed_die(corner, code):
     tables, folder = corner.solve(f"trimmed die, code {code}", body, corner.temp, corner.vdd, code,
                                   "die", {"ac.txt": 2})
     table = tables["ac.txt"]
-    point = point_values(folder / "op.txt", len(PAIRS) + 1)
-    sourced = [float(np.abs(point_values(folder / source_file(current), len(PAIRS))).max())
+    point = read_point(folder / "op.txt", len(PAIRS) + 1)
+    sourced = [float(np.abs(read_point(folder / source_file(current), len(PAIRS))).max())
                for current in SOURCE_CM_UA]
     return table[:, 0], table[:, 1], float(np.abs(point[:-1]).max()), sourced, float(point[-1])
 

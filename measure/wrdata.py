@@ -42,6 +42,19 @@ def read_table(path, columns):
     return result
 
 
+def read_point(path, count):
+    """The values of one wrdata line of an operating point, scale columns dropped."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    fields = path.read_text().split()
+    if len(fields) != 2 * count:
+        raise MeasurementError(f"{path}: {len(fields)} fields, expected {2 * count}")
+    try:
+        return np.array([float(value) for value in fields[1::2]])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unparsed value") from error
+
 def curve(scale, values, least, what):
     """Check a sampled curve: equal 1-D arrays of `least` points or more,
     finite, on a rising scale. Returns both as float arrays."""

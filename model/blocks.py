@@ -7,7 +7,7 @@ import numpy as np
 
 from measure import ngspice
 from measure.bench import POWER_UP, ROOT, SETTLE_CONTROL, powered_up_nodeset
-from measure.wrdata import MeasurementError, read_table
+from measure.wrdata import MeasurementError, read_point, read_table
 from model import filter_model as model
 
 # ----------------------------------------------------------------------
@@ -203,15 +203,7 @@ class Block:
         (self.folder / start).unlink(missing_ok=True)
         ngspice.run(deck, self.folder, f"{name}_start", {})
 
-        # one line of (scale, value) pairs
-        path = self.folder / start
-        fields = path.read_text().split() if path.is_file() else []
-        if len(fields) != 2 * (columns - 1):
-            raise MeasurementError(f"{path}: {len(fields)} fields, expected {2 * (columns - 1)}")
-        try:
-            point = np.array([float(field) for field in fields[1::2]])
-        except ValueError as error:
-            raise MeasurementError(f"{path}: unparsed value") from error
+        point = read_point(self.folder / start, columns - 1)
         sweep = read_table(self.folder / output, columns)
         tolerance = np.array([1e-6] + [1e-9] * (columns - 2))
         if np.any(np.abs(point - sweep[0, 1:]) > tolerance):
