@@ -79,8 +79,10 @@ The ports of the analog top, ladder_filter, are listed below.
 Port           Direction  Description
 =============  =========  ===============================================================
 VDD, VSS       supply     1.2 V nominal, 1.08 V to 1.32 V
-IINP, IINN     input      differential current; the nodes sit at VTUNE (0.47 V to 0.55 V)
-IOUTP, IOUTN   output     differential current into the ADC, held at 0.55 V to 0.7 V
+IINP, IINN     input      differential current IINP less IINN; the nodes sit at VTUNE
+                          (0.47 V to 0.55 V)
+IOUTP, IOUTN   output     differential current IOUTP less IOUTN into the ADC, held at
+                          0.55 V to 0.7 V
 SEL[15:0]      input      one-hot tap select from trim_control
 =============  =========  ===============================================================
 
@@ -98,7 +100,9 @@ sel[15:0]  output     tap select, one flip-flop a line, exactly one line high
 4 Operating conditions
 ======================
 
-The filter is specified over the conditions below.
+The filter is specified over the conditions below. Differential current is
+IINP less IINN at the input and IOUTP less IOUTN at the output, and the
+input noise is referred to IINP less IINN.
 
 ==================================  ================================================
 Condition                           Range
@@ -108,19 +112,26 @@ Temperature                         -40 C to 85 C
 Source                              at least 1 MOhm and at most 0.25 pF per side,
                                     at most 1 uA of common-mode current
 ADC input                           2 kOhm in parallel with 1 pF per side to 0.6 V
-Signal                              8 uA peak differential for the distortion figure
+Signal                              8 uA peak of IINP less IINN (4 uA peak into each
+                                    input) for the distortion figure
 Trim clock                          up to 50 MHz, may stop after reset release
 ==================================  ================================================
+
+Twice the distortion figure's level, 8 uA peak into each input, misses
+-40 dBc at fast cold.
 
 5 Electrical characteristics
 ============================
 
-The table below gives every row of the specification with its limit, the
-figure at each corner and the source of the figure. Trim is chosen at 27 C
-and 1.2 V with each corner's process and passives, and then held at the
-corner's supply and temperature. The corners are typical (tt, 1.2 V,
-27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 85 C, bcs), slow
-hot (ss, 1.08 V, 85 C, wcs) and fast cold (ff, 1.32 V, -40 C, bcs).
+The passband edge is the highest frequency below 9.24 MHz at which the
+gain is within 0.35 dB of its passband maximum, the largest gain below
+9.24 MHz. The table below gives every row of the specification with its
+limit, the figure at each corner and the source of the figure. Trim is
+chosen at 27 C and 1.2 V with each corner's process and passives, and
+then held at the corner's supply and temperature. The corners are typical
+(tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 85 C,
+bcs), slow hot (ss, 1.08 V, 85 C, wcs) and fast cold (ff, 1.32 V, -40 C,
+bcs).
 
 ============================================  ==============  =======  =====  =====  ========  =========  =======================
 Row                                           Limit           Typical  Slow   Fast   Slow hot  Fast cold  Source
@@ -368,8 +379,10 @@ non-volatile memory.
 
 1. Power up with rst_n low, and release it with the clock running. SEL
    selects tap 8 from the reset on, and the filter works at code 8.
-2. Measure the edge: drive a tone near 4.2 MHz and compare its gain with a
-   tone at 1 MHz, or use the ADC's own spectrum of a swept or noise input.
+2. Measure the edge, the highest frequency below 9.24 MHz at which the
+   gain is within 0.35 dB of the passband maximum. Drive a tone near
+   4.2 MHz and compare its gain with that maximum, found by a sweep below
+   9.24 MHz, or use the ADC's own spectrum of a swept or noise input.
 3. Step the code up to raise the edge and down to lower it. Each code
    moves the edge by 3.2 % to 3.4 %. Choose the code whose edge is
    nearest 4.2 MHz (the benches choose it the same way).

@@ -383,3 +383,8 @@ loop) unless a case names another run.
        25 mV. The noise goal and power are reported together in the design
        note: 22.0 nA at slow_hot and 0.79 mW at typical.
      - own row pair_saturation (thd bench) at every corner
+   * - R4-17
+     - Minor. The datasheet left differential current and the passband edge
+       undefined.
+     - Fixed. Both are defined where the figures and trim use them.
+     - datasheet sections 3, 4, 5 and 10

@@ -130,8 +130,8 @@ The ports of the analog top, ladder_filter, are listed below.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V nominal, 1.08 V to 1.32 V |
-| IINP, IINN | input | differential current from a source of at least 1 MOhm and at most 0.25 pF per side, at most 1 uA common mode; node common mode is VTUNE |
-| IOUTP, IOUTN | output | differential current into the ADC input, held at 0.55 V to 0.7 V by the ADC |
+| IINP, IINN | input | differential current IINP less IINN from a source of at least 1 MOhm and at most 0.25 pF per side, at most 1 uA common mode; node common mode is VTUNE |
+| IOUTP, IOUTN | output | differential current IOUTP less IOUTN into the ADC input, held at 0.55 V to 0.7 V by the ADC |
 | SEL0 to SEL15 | input | one-hot trim tap select; code 8 is the reset code, a higher code gives a higher edge |
 
 The trim logic, trim_control (rtl/trim_control.sv), drives SEL. Its ports
