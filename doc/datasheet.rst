@@ -118,7 +118,8 @@ Trim clock                          up to 50 MHz, may stop after reset release
 ==================================  ================================================
 
 Twice the distortion figure's level, 8 uA peak into each input, misses
--40 dBc at fast cold.
+-40 dBc at fast cold (-36.9 dBc, extracted core, one run of the thd bench
+at that level on commit 03d1c00).
 
 5 Electrical characteristics
 ============================
@@ -379,9 +380,8 @@ non-volatile memory.
 
 1. Power up with rst_n low, and release it with the clock running. SEL
    selects tap 8 from the reset on, and the filter works at code 8.
-2. Measure the edge, the highest frequency below 9.24 MHz at which the
-   gain is within 0.35 dB of the passband maximum. Drive a tone near
-   4.2 MHz and compare its gain with that maximum, found by a sweep below
+2. Measure the edge as section 5 defines it. Drive a tone near 4.2 MHz
+   and compare its gain with the passband maximum, found by a sweep below
    9.24 MHz, or use the ADC's own spectrum of a swept or noise input.
 3. Step the code up to raise the edge and down to lower it. Each code
    moves the edge by 3.2 % to 3.4 %. Choose the code whose edge is
