@@ -3,7 +3,8 @@ Design failures
 ======================
 
 Each note gives what failed, its cause and the fix now in the design. All
-were met on the schematic, in block simulations at the corner named.
+were met on the schematic, in block simulations at the corner named, but
+1.13 and 3.16, which were met in the drawn layout.
 
 1 Filter core
 =============
@@ -538,6 +539,20 @@ left node 2's loop with 42 degrees at ff, -40 C, 1.32 V under the old
 60 kOhm and 3.75 pF (schematic). The compensation is now 42 kOhm and
 7.35 pF, which moves the zero from 710 kHz to 520 kHz and keeps node 2's
 crossover below 3 MHz.
+
+3.16 Mirror rows beyond the latch-up distance
+---------------------------------------------
+
+In the drawn cm_feedback the four rows of the wide-swing mirror (two
+quarters of two 24 um fingers each) had ties only at their two ends, so
+the middle of each row lay about 54 um from a tie. The kit's rule
+LU.b allows 20 um from every part of N+ active outside the NWell; the
+kit's own deck passes a polygon that touches the 20 um zone of a tie,
+so the sign-off run did not show it, and a check of every part of the
+active gave 8 parts outside in each integrator. A ptap strip now runs
+across the mirror in the channel between its second and third rows, its
+Metal1 joined to the tie at each end, which keeps every part of the four
+rows within 16 um of a tie (layout/cm_feedback.py, TIE_CHANNELS).
 
 4 Whole circuit
 ===============

@@ -196,7 +196,7 @@ CHANNELS = {
     "C2": ["REFERENCE", "SENSE", "REFERENCE_LOAD", "SENSE_LOAD"],
     "C3": ["CASCODE", "REFERENCE_TOP", "NODEN", "GAIN", "NODEP", "SENSE_TOP", "CASCODE_BIAS"],
     "C4": ["MIRROR_LOW", "MIRROR"],
-    "C5": [],                 # spacing only
+    "C5": [],                 # holds the mirror's substrate tie, no tracks
     "C6": ["MIRROR_LOW", "MIRROR"],
     "C7": ["REFERENCE", "NODEN", "VREF", "NODEP", "SENSE"],
     "C8": ["NBIAS", "CASCODE", "VREF", "GAIN", "NODEP", "CASCODE_BIAS", "NODEN",
@@ -207,6 +207,16 @@ CHANNELS = {
 STACK = ["N3", "C8", "N2", "C7", "N1D", "C6", "N1C", "C5", "N1B", "C4", "N1A", "C3",
          ("P2", "P3"), "C2", "P1B", "C1", "P1A"]
 BAND_GAP = 3.0            # holds an NWell tie
+
+# Channels that hold a ptap strip across the rows, from the left tie to
+# the mirror's tie. Each mirror quarter is two 24 um fingers, so the middle
+# of a mirror row lies about 54 um from both side ties; a strip between
+# N1C and N1B keeps every point of N+ active in the four mirror rows within
+# 16 um of a tie (LU.b allows 20 um).
+TIE_CHANNELS = {"C5": "VSS"}
+TIE_WIDTH = 1.0           # ptap1 active across the channel
+TIE_EDGE = 0.6            # gate or source bar to the tie's pSD
+TIE_END_GAP = 0.4         # pSD to the side ties' pSD (pSD.b 0.31)
 
 # Extra space after a device for a tie inside its row, which keeps every
 # active point of a long row within 20 um of a tie.
@@ -326,6 +336,7 @@ TAP_GAP = 1.0             # tap strip to the first device
 REGION_GAP = 3.0          # resistor to the left tap strips
 SPINE_PITCH = 0.8
 PIN = 1.0
+PSD_OVER_TIE = 0.03       # ptap1's pSD beyond its active, each side
 
 
 def _outline(layout, pcell, params):
@@ -373,7 +384,7 @@ def draw_cm_feedback(layout):
     measured = {entry[0]: _outline(layout, entry[1], entry[2]) for entry in PLACEMENT}
     heights = {row: max(measured[name][2] for name, row_name in rows_of.items() if row_name == row)
                for row in ROWS}
-    actives, tracks = {}, {}
+    actives, tracks, ties = {}, {}, {}
     y = RAIL + 0.4
     for part in STACK:
         if isinstance(part, tuple):
@@ -383,6 +394,9 @@ def draw_cm_feedback(layout):
         elif part in ROWS:
             actives[part] = y + BAR
             y = actives[part] + heights[part] + BAR
+        elif part in TIE_CHANNELS:
+            ties[part] = snap(y + TIE_EDGE)
+            y = ties[part] + TIE_WIDTH + 2 * PSD_OVER_TIE + TIE_EDGE
         else:
             y += CHANNEL_EDGE
             for index, net in enumerate(CHANNELS[part]):
@@ -478,6 +492,17 @@ def draw_cm_feedback(layout):
     else:
         side_taps[("VSS", "mirror")] = side_taps[("VSS", "right")]
     rect(cell, "NWell", pya.DBox(tap_left - 0.5, nwell_bottom, tap_right + 1.5, height - 0.22))
+
+    # Ties across the rows, their Metal1 run on into the side ties
+    for channel, net in TIE_CHANNELS.items():
+        left, right = side_taps[(net, "left")], side_taps[(net, "mirror")]
+        x0 = left.box.right + TIE_END_GAP
+        x1 = right.box.left - TIE_END_GAP
+        tie = place_device(cell, "TAP.%s.%s" % (net, channel), "ptap1",
+                           {"w": _um(x1 - x0 - 2 * PSD_OVER_TIE), "l": _um(TIE_WIDTH)}, (snap(x0), ties[channel]), "R0")
+        metal = tie.box_of("TAP")
+        rect(cell, "Metal1", pya.DBox(left.box_of("TAP").center().x, metal.bottom,
+                                      right.box_of("TAP").center().x, metal.top))
 
     # Dummies, diodes and gate joins
     for name, device in devices.items():
