@@ -16,7 +16,9 @@ XMref    ref xdut.nbias 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.6
 .control
 * The bias takes up to 8 us to start at ss and 85 C, and the loop settles
 * within 5 us of it, so the fast ramp leaves a 10 us window from 20 us on.
-tran 10n 30u 0 50n
+* Steps of at most 20 ns: with 50 ns the fast ramp at fast_cold stops on
+* the time step while NBIAS rises (Design failures, 7.9).
+tran 10n 30u 0 20n
 let last = length(time) - 1
 let iref_ua = 1e6 * i(vref)[last]
 let vtune_v = v(xdut.vtune)[last]

@@ -910,3 +910,15 @@ other fallback still fails the run. Under the fault the model then reads
 -26.4 dBc at slow and -33.5 dBc at fast_cold against -40 dBc, and on the
 circuit itself the bench gives the same figures at slow and fast_cold as
 that run (-47.845 dBc and -54.635 dBc, signoff sim of the model bench).
+
+7.9 Start-up ramp stopped by the time step
+------------------------------------------
+
+After the mirror tie of 3.16 moved the extracted wiring capacitance by a
+few fF, the start-up bench's 1 us supply ramp at fast_cold stopped on
+"timestep too small" at 3.1 us, with NBIAS still rising, so the four
+start-up rows gave no value (sign-off run on a clean clone of commit
+8d7e2e5). The ramp now runs with steps of at most 20 ns instead of 50 ns
+(benches/startup.sp). The bench then runs through at all five corners;
+at tt, slow, fast and slow_hot it gives the same reference current to
+1 nA and the same VTUNE to 10 nV as the 50 ns steps in that run.
